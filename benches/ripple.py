@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""ripple bench: tester trim, then 50 mV pp at 10 MHz on vdd at full-scale code."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from shaper import bench, tester
+from shaper.divider import ratio
+from shaper.ripple import peak_to_peak
+from shaper.session import Session
+from shaper.waves import read_wrdata
+
+VREF = 0.6
+LEAST_SWING = 0.6
+RIPPLE_HZ = 10e6
+RIPPLE_AMPLITUDE = 0.025
+SETTLE = 1.0e-6
+PERIODS = 5
+
+
+def main():
+    env = bench.environment()
+    deck = bench.analog_deck(env)
+
+    with Session(deck, env["dir"]) as session:
+        def level(code, units):
+            session.set_params(**bench.trim_bits(code), **bench.unit_bits(units))
+            return session.operating_point(["v(outp)-v(outn)"])[0]
+
+        session.set_temperature(bench.TRIM_CELSIUS)
+        session.set_params(vsup=bench.TRIM_VOLTS)
+        code, _ = tester.search(lambda trim: level(trim, 6) - level(trim, 0))
+        print(f"trim_code = {code}")
+
+        session.set_temperature(float(env["temp"]))
+        session.set_params(vsup=float(env["vdd"]))
+        swing = level(code, 6) - level(code, 0)
+        rail = session.operating_point(["v(vreg)"])[0]
+        expected = VREF * ratio(code)
+        rail_error = 100 * (rail - expected) / expected
+        print(f"rail_error_pct = {rail_error:.4f}")
+        if abs(rail_error) > bench.GUARD_PCT or swing < LEAST_SWING:
+            print("ripple_mvpp = 999")
+            return
+
+        # supply rejection at 10 MHz, small signal
+        session.set_params(supply_ac=1)
+        session.command(f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}")
+        output, rail_gain = session.values(["mag(v(outp)-v(outn))", "mag(v(vreg))"])
+        print(f"output_rejection_db = {-20 * math.log10(output):.2f}")
+        print(f"rail_rejection_db = {-20 * math.log10(rail_gain):.2f}")
+
+        # large signal ripple, from the full-scale operating point
+        session.set_params(supply_ac=0, ripple=RIPPLE_AMPLITUDE)
+        stop = SETTLE + PERIODS / RIPPLE_HZ
+        session.command("save v(outp) v(outn) v(vreg)")
+        session.command(f"tran 0.2n {stop:g} 0 0.5n")
+        waves = os.path.join(env["dir"], "ripple.txt")
+        session.command(f"wrdata {waves} v(outp)-v(outn) v(vreg)")
+        time, vectors = read_wrdata(waves, ["out", "rail"])
+        out = peak_to_peak(time, vectors["out"], SETTLE, PERIODS, RIPPLE_HZ)
+        rail_ripple = peak_to_peak(time, vectors["rail"], SETTLE, PERIODS, RIPPLE_HZ)
+        print(f"rail_ripple_mvpp = {1e3 * rail_ripple:.4f}")
+        print(f"ripple_mvpp = {1e3 * out:.4f}")
+
+
+if __name__ == "__main__":
+    main()

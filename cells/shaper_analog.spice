@@ -1,0 +1,50 @@
+* shaper_analog: bias, rail regulator, fourteen pre-drivers and the output array
+
+.subckt shaper_analog vdd vss en vref trim0 trim1 trim2 trim3 trim4
++ p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 bal0 bal1 outp outn vreg
+
+* reference and regulator
+xbias vdd vss en ibias1 ibias2 bias
+* fb_tap/fb_amp and gate_drv/gate are the loop breaks, closed here
+xldo vdd vss en vref trim0 trim1 trim2 trim3 trim4 ibias1 ibias2 fb fb gate gate vreg vpd ldo
+
+* one pre-driver a unit
+xpre_p0 vpd vss p0 drive_p0 predriver
+xpre_p1 vpd vss p1 drive_p1 predriver
+xpre_p2 vpd vss p2 drive_p2 predriver
+xpre_p3 vpd vss p3 drive_p3 predriver
+xpre_p4 vpd vss p4 drive_p4 predriver
+xpre_p5 vpd vss p5 drive_p5 predriver
+xpre_n0 vpd vss n0 drive_n0 predriver
+xpre_n1 vpd vss n1 drive_n1 predriver
+xpre_n2 vpd vss n2 drive_n2 predriver
+xpre_n3 vpd vss n3 drive_n3 predriver
+xpre_n4 vpd vss n4 drive_n4 predriver
+xpre_n5 vpd vss n5 drive_n5 predriver
+xpre_bal0 vpd vss bal0 drive_bal0 predriver
+xpre_bal1 vpd vss bal1 drive_bal1 predriver
+
+* output array
+xdac vreg vss drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_bal0 drive_bal1 outp outn dac_array
+
+* wire estimates: 150 um of met2 from the logic to each pre-driver
+cwire_p0 p0 vss 15f
+cwire_p1 p1 vss 15f
+cwire_p2 p2 vss 15f
+cwire_p3 p3 vss 15f
+cwire_p4 p4 vss 15f
+cwire_p5 p5 vss 15f
+cwire_n0 n0 vss 15f
+cwire_n1 n1 vss 15f
+cwire_n2 n2 vss 15f
+cwire_n3 n3 vss 15f
+cwire_n4 n4 vss 15f
+cwire_n5 n5 vss 15f
+cwire_bal0 bal0 vss 15f
+cwire_bal1 bal1 vss 15f
+* output routes to the pads, 300 um of met3
+cwire_outp outp vss 40f
+cwire_outn outn vss 40f
+* vref route from its pin
+cwire_vref vref vss 20f
+.ends shaper_analog

@@ -1,0 +1,88 @@
+"""Shared parts of the command benches: the analog level at held codes."""
+
+import os
+import sys
+
+from .encoder import encode
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+UNIT_NAMES = [f"{side}{index}" for side in "pn" for index in range(6)] + ["bal0", "bal1"]
+GUARD_PCT = 1.5
+TRIM_CELSIUS = 27.0
+TRIM_VOLTS = 1.8
+
+# register states that hold each level (a0 newest), from the shaping table
+HOLD_STATES = {0: (0, 0, 0, 0), 1: (1, 0, 0, 0), 3: (1, 1, 0, 0), 5: (1, 1, 1, 0), 6: (1, 1, 1, 1)}
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing {', '.join(missing)}")
+    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+
+
+def unit_bits(units):
+    """Logic levels of the fourteen unit inputs that hold `units` high."""
+    b0, b1, b2 = encode(*HOLD_STATES[units])
+    p_side = [b0, b1, b1, b2, b2, b2]
+    mid_level = b2 and not b1 and not b0
+    full_scale = b0 == b1 == b2
+    bits = p_side + [1 - bit for bit in p_side] + [int(not mid_level), int(full_scale)]
+    return dict(zip(UNIT_NAMES, bits))
+
+
+def trim_bits(code):
+    if code not in range(32):
+        raise ValueError(f"trim code {code} is outside 0 to 31")
+    return {f"t{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def analog_deck(env, extra=""):
+    """A deck of shaper_analog with held codes, driven like the tester does."""
+    lines = [
+        "shaper_analog at held codes",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT}/cells/shaper_analog.spice",
+        ".param vsup=1.8 ripple=0 supply_ac=0",
+        ".param " + " ".join(f"{name}=0" for name in UNIT_NAMES),
+        ".param t0=0 t1=0 t2=0 t3=0 t4=16",
+        "",
+        "* supply through the package estimate",
+        "vsupply supply 0 dc {vsup} ac {supply_ac} sin(0 {ripple} 10meg)",
+        "rpackage supply vdd 0.2",
+        "",
+        "vvref vref_source 0 0.6",
+        "rvref vref_source vref 1k",
+        "ven en_source 0 {vsup}",
+        "ren en_source en 1k",
+    ]
+    for bit in range(5):
+        lines += [f"vtrim{bit} trim{bit}_source 0 {{t{bit}*vsup}}",
+                  f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    for name in UNIT_NAMES:
+        lines += [f"vlogic_{name} {name}_source 0 {{{name}*vsup}}",
+                  f"rlogic_{name} {name}_source {name} 50"]
+    lines += [
+        "",
+        "xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 " + " ".join(UNIT_NAMES)
+        + " outp outn vreg shaper_analog",
+        "",
+        "* differential load",
+        "rload outp outn 100",
+        "cloadp outp 0 1p",
+        "cloadn outn 0 1p",
+        extra,
+        ".end",
+    ]
+    path = os.path.join(env["dir"], "analog.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def fail(message):
+    print(message, file=sys.stderr)
+    raise SystemExit(1)

@@ -1,0 +1,25 @@
+"""Peak-to-peak ripple over whole periods of a disturbance."""
+
+import numpy as np
+
+
+def peak_to_peak(time, value, start, periods, frequency):
+    """Peak-to-peak of `value` over `periods` whole periods from `start`.
+
+    The window must lie inside the record and hold at least 20 points a period,
+    or the figure is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise ValueError("time and value must be vectors of one length")
+    if periods < 1 or frequency <= 0:
+        raise ValueError("need at least one period of a positive frequency")
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 20 * periods:
+        raise ValueError("too few points in the window")
+    window = value[inside]
+    return float(window.max() - window.min())

@@ -1,0 +1,138 @@
+"""An ngspice session kept open on one circuit, driven through its pipe mode.
+
+One session is one mismatch sample: alterparam and reset keep the draw, so a
+trim search sees the same circuit at every code.
+"""
+
+import os
+import re
+import subprocess
+
+MARK = "@@shaper-session-ready@@"
+MAX_LINES = 200000
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+             f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
+FAILURES = ("error", "simulation interrupted", "timestep too small", "singular matrix",
+            "no convergence", "not available or has zero length")
+
+
+class SessionError(RuntimeError):
+    pass
+
+
+def write_spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+
+def run_batch(deck, folder):
+    """Run a deck in batch mode and refuse a run that reports an error."""
+    write_spiceinit(folder)
+    log_path = os.path.join(folder, os.path.basename(deck) + ".log")
+    with open(log_path, "w") as log:
+        code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with open(log_path) as log:
+        for line in log:
+            lowered = line.lower()
+            if any(failure in lowered for failure in FAILURES):
+                raise SessionError(f"{log_path}: {line.strip()}")
+    if code != 0:
+        raise SessionError(f"ngspice exited with {code}, see {log_path}")
+    return log_path
+
+
+class Session:
+    def __init__(self, deck, folder):
+        deck = os.path.abspath(deck)
+        self.folder = folder
+        write_spiceinit(folder)
+        if not os.path.isfile(deck):
+            raise SessionError(f"no deck {deck}")
+        # A deck with errors makes interactive ngspice wait for an answer, so
+        # it is parsed once in batch mode first, where nothing waits.
+        check = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        for line in check.stdout.splitlines():
+            # a deck without analyses is what a session starts from
+            if "incomplete or empty netlist" in line:
+                continue
+            if any(failure in line.lower() for failure in FAILURES):
+                raise SessionError(f"{deck}: {line.strip()}")
+        if "Circuit:" not in check.stdout:
+            raise SessionError(f"{deck}: ngspice read no circuit")
+        self.log = open(os.path.join(folder, "session.log"), "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        loaded = self.command("echo loaded")
+        if not any(line.startswith("Circuit:") for line in loaded):
+            raise SessionError(f"ngspice loaded no circuit from {deck}")
+
+    def command(self, text):
+        """Send commands and return what ngspice printed, refusing any error."""
+        if self.process.poll() is not None:
+            raise SessionError("ngspice has exited")
+        self.process.stdin.write(f"{text}\necho {MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        for _ in range(MAX_LINES):
+            line = self.process.stdout.readline()
+            if not line:
+                raise SessionError(f"ngspice ended during: {text}")
+            self.log.write(line)
+            if line.strip() == MARK:
+                break
+            lines.append(line.rstrip("\n"))
+        else:
+            raise SessionError(f"no end mark after {MAX_LINES} lines")
+        for line in lines:
+            lowered = line.lower()
+            if any(failure in lowered for failure in FAILURES) and "echo" not in lowered:
+                raise SessionError(f"ngspice said '{line.strip()}' during: {text}")
+        return lines
+
+    def set_params(self, **values):
+        for name, value in values.items():
+            self.command(f"alterparam {name}={value:.9g}")
+        self.command("reset")
+
+    def set_temperature(self, celsius):
+        self.command(f"option temp={celsius:.6g}")
+
+    def operating_point(self, expressions):
+        """Run op and return the value of each expression, in order."""
+        self.command("op")
+        return self.values(expressions)
+
+    def values(self, expressions):
+        """Value of each expression in the current plot, in order."""
+        values = []
+        for expression in expressions:
+            found = None
+            for line in self.command(f"print {expression}"):
+                match = PRINTED.match(line.strip())
+                if match:
+                    try:
+                        found = float(match.group(2))
+                    except ValueError:
+                        raise SessionError(f"unreadable value in '{line}'") from None
+            if found is None:
+                raise SessionError(f"no value printed for {expression}")
+            values.append(found)
+        return values
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()

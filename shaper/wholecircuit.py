@@ -1,0 +1,46 @@
+"""Figures of a whole-circuit run: decoded symbols, power and the rail guard."""
+
+import os
+
+import numpy as np
+
+from .divider import ratio
+from .encoder import symbol_units
+from .stimulus import CLOCK_PERIOD, DATA_START, FIRST_SAMPLE, BIT_TIME
+from .symbols import decode
+from .waves import read_wrdata
+
+VREF = 0.6
+GUARD_PCT = 1.5
+NOMINAL_SWING = 1.2
+
+
+def figures(path, bits, code, supply_volts, swing=NOMINAL_SWING):
+    """Figures of one run from its wrdata file of vdiff, vreg and i(vsupply)."""
+    time, vectors = read_wrdata(path, ["out", "rail", "current"])
+    stop = DATA_START + len(bits) * BIT_TIME
+    if time[-1] < stop:
+        raise ValueError(f"{path}: the record ends at {time[-1]:g} s, before the data ({stop:g} s)")
+    window = (time >= DATA_START) & (time <= stop)
+    current = np.trapezoid(vectors["current"][window], time[window]) / (time[window][-1] - time[window][0])
+    rail = np.trapezoid(vectors["rail"][window], time[window]) / (time[window][-1] - time[window][0])
+    expected = VREF * ratio(code)
+    rail_error = 100 * (rail - expected) / expected
+
+    result = decode(time, vectors["out"], FIRST_SAMPLE, CLOCK_PERIOD, symbol_units(bits), swing)
+    figures = {
+        "power_mw": -1e3 * current * supply_volts,
+        "rail_error_pct": rail_error,
+        "latency_cycles": result["latency"],
+        "sample_phase_sixteenths": result["phase"],
+        "decision_margin_mv": 1e3 * result["margin"],
+        "symbol_errors": result["errors"],
+    }
+    if abs(rail_error) > GUARD_PCT:
+        figures["symbol_errors"] = result["judged"]
+    return figures
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

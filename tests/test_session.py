@@ -1,0 +1,51 @@
+import os
+import shutil
+
+import pytest
+
+from shaper.session import Session, SessionError
+from shaper.tester import search
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+OFFSET = "i(vone)-i(vtwo)"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
+
+
+def deck(folder, seed):
+    with open(os.path.join(CASES, "mismatch_pair.sp")) as handle:
+        text = handle.read().replace("PDK_COMBINED", COMBINED).replace("SEED", str(seed))
+    path = folder / f"pair_{seed}.sp"
+    path.write_text(text)
+    return str(path)
+
+
+def test_sample_survives_a_search(tmp_path):
+    """The same mismatch draw before and after alterparam, reset and a search."""
+    with Session(deck(tmp_path, 7), str(tmp_path)) as session:
+        before = session.operating_point([OFFSET])[0]
+        assert before != 0
+
+        def swing_at(code):
+            session.set_params(gate=0.5 + 0.02 * code)
+            return session.operating_point(["i(vone)"])[0]
+
+        search(swing_at, aim=swing_at(16))
+        session.set_params(gate=0.7)
+        after = session.operating_point([OFFSET])[0]
+    assert after == before
+
+
+def test_seeds_draw_different_samples(tmp_path):
+    offsets = []
+    for seed in (7, 8):
+        with Session(deck(tmp_path, seed), str(tmp_path)) as session:
+            offsets.append(session.operating_point([OFFSET])[0])
+    assert offsets[0] != offsets[1]
+
+
+def test_session_refuses_unknown_vector(tmp_path):
+    with Session(deck(tmp_path, 7), str(tmp_path)) as session:
+        with pytest.raises(SessionError):
+            session.operating_point(["v(nowhere)"])
