@@ -47,6 +47,7 @@ def run_batch(deck, folder):
 class Session:
     def __init__(self, deck, folder):
         deck = os.path.abspath(deck)
+        self.temperature = None
         self.folder = folder
         write_spiceinit(folder)
         if not os.path.isfile(deck):
@@ -97,9 +98,13 @@ class Session:
     def set_params(self, **values):
         for name, value in values.items():
             self.command(f"alterparam {name}={value:.9g}")
+        # reset returns to the deck's own temperature
         self.command("reset")
+        if self.temperature is not None:
+            self.command(f"option temp={self.temperature:.6g}")
 
     def set_temperature(self, celsius):
+        self.temperature = celsius
         self.command(f"option temp={celsius:.6g}")
 
     def operating_point(self, expressions):

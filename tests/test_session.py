@@ -49,3 +49,13 @@ def test_session_refuses_unknown_vector(tmp_path):
     with Session(deck(tmp_path, 7), str(tmp_path)) as session:
         with pytest.raises(SessionError):
             session.operating_point(["v(nowhere)"])
+
+
+def test_temperature_holds_across_reset(tmp_path):
+    with Session(deck(tmp_path, 7), str(tmp_path)) as session:
+        cold = session.operating_point(["i(vone)"])[0]
+        session.set_temperature(125)
+        hot = session.operating_point(["i(vone)"])[0]
+        session.set_params(gate=0.7)
+        assert session.operating_point(["i(vone)"])[0] == hot
+        assert hot != cold
