@@ -6,13 +6,10 @@ import sys
 sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.dirname(__file__)))
 
 from shaper import bench, tester
-from shaper.divider import ratio
 from shaper.levels import worst_level_error_pct
 from shaper.session import Session
 
 LEVEL_UNITS = (0, 1, 3, 5, 6)
-VREF = 0.6
-LEAST_SWING = 0.6
 
 
 def main():
@@ -29,12 +26,8 @@ def main():
 
         def guarded_levels(code):
             levels = [level(code, units) for units in LEVEL_UNITS]
-            rail = session.operating_point(["v(vreg)"])[0]
-            expected = VREF * ratio(code)
-            error = 100 * (rail - expected) / expected
-            print(f"rail_error_code{code}_pct = {error:.4f}")
-            healthy = abs(error) <= bench.GUARD_PCT and levels[-1] - levels[0] >= LEAST_SWING
-            return levels, healthy
+            healthy = bench.rail_guard(session, code, f"_code{code}")
+            return levels, healthy and levels[-1] - levels[0] >= bench.LEAST_SWING
 
         # trim, as on the tester
         session.set_temperature(bench.TRIM_CELSIUS)

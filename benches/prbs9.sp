@@ -36,8 +36,8 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-save v(outp) v(outn) v(vreg) i(vsupply)
+save v(outp) v(outn) v(vreg) v(vdd) i(vsupply) @m.xdut.xanalog.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 tran 10p 1066n 0 25p
-wrdata prbs9.txt v(outp)-v(outn) v(vreg) i(vsupply)
+wrdata prbs9.txt v(outp)-v(outn) v(vreg) i(vsupply) v(vdd) @m.xdut.xanalog.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

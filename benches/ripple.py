@@ -8,13 +8,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from shaper import bench, tester
-from shaper.divider import ratio
 from shaper.ripple import peak_to_peak
 from shaper.session import Session
 from shaper.waves import read_wrdata
 
-VREF = 0.6
-LEAST_SWING = 0.6
 RIPPLE_HZ = 10e6
 RIPPLE_AMPLITUDE = 0.025
 SETTLE = 1.0e-6
@@ -38,11 +35,8 @@ def main():
         session.set_temperature(float(env["temp"]))
         session.set_params(vsup=float(env["vdd"]))
         swing = level(code, 6) - level(code, 0)
-        rail = session.operating_point(["v(vreg)"])[0]
-        expected = VREF * ratio(code)
-        rail_error = 100 * (rail - expected) / expected
-        print(f"rail_error_pct = {rail_error:.4f}")
-        if abs(rail_error) > bench.GUARD_PCT or swing < LEAST_SWING:
+        healthy = bench.rail_guard(session, code)
+        if not healthy or swing < bench.LEAST_SWING:
             print("ripple_mvpp = 999")
             return
 

@@ -20,7 +20,7 @@ BITS = 128
 
 
 def main(waves, folder):
-    time, vectors = read_wrdata(waves, ["out", "rail", "current"])
+    time, vectors = read_wrdata(waves, ["out", "rail", "current", "supply", "vdsat"])
     out = vectors["out"]
 
     figure, axis = plt.subplots(figsize=(7, 3))

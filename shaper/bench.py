@@ -3,11 +3,14 @@
 import os
 import sys
 
+from .divider import ratio
 from .encoder import encode
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNIT_NAMES = [f"{side}{index}" for side in "pn" for index in range(6)] + ["bal0", "bal1"]
 GUARD_PCT = 1.5
+VREF = 0.6
+LEAST_SWING = 0.6
 TRIM_CELSIUS = 27.0
 TRIM_VOLTS = 1.8
 
@@ -51,7 +54,7 @@ def analog_deck(env, extra=""):
         ".param t0=0 t1=0 t2=0 t3=0 t4=16",
         "",
         "* supply through the package estimate",
-        "vsupply supply 0 dc {vsup} ac {supply_ac} sin(0 {ripple} 10meg)",
+        "vsupply supply 0 dc {vsup} ac {supply_ac} sin({vsup} {ripple} 10meg)",
         "rpackage supply vdd 0.2",
         "",
         "vvref vref_source 0 0.6",
@@ -81,6 +84,24 @@ def analog_deck(env, extra=""):
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return path
+
+
+PASS_VDSAT = "@m.xdut.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]"
+
+
+def rail_guard(session, code, label=""):
+    """Rail against vref times the divider ratio, and the pass device's margin out of triode.
+
+    Prints both figures and returns True when the operating point is the one
+    that the bench's figure assumes.
+    """
+    rail, supply, vdsat = session.operating_point(["v(vreg)", "v(vdd)", PASS_VDSAT])
+    expected = VREF * ratio(code)
+    error = 100 * (rail - expected) / expected
+    margin = 1e3 * (supply - rail - abs(vdsat))
+    print(f"rail_error{label}_pct = {error:.4f}")
+    print(f"pass_margin{label}_mv = {margin:.2f}")
+    return abs(error) <= GUARD_PCT and margin > 0
 
 
 def fail(message):

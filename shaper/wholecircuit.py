@@ -16,8 +16,13 @@ NOMINAL_SWING = 1.2
 
 
 def figures(path, bits, code, supply_volts, swing=NOMINAL_SWING):
-    """Figures of one run from its wrdata file of vdiff, vreg and i(vsupply)."""
-    time, vectors = read_wrdata(path, ["out", "rail", "current"])
+    """Figures of one run from its wrdata file.
+
+    The file holds the differential output, the rail, the supply current, the
+    supply at the macro and the pass device's vdsat. A rail away from its code
+    or a pass device in triode counts every judged symbol as wrong.
+    """
+    time, vectors = read_wrdata(path, ["out", "rail", "current", "supply", "vdsat"])
     stop = DATA_START + len(bits) * BIT_TIME
     if time[-1] < stop:
         raise ValueError(f"{path}: the record ends at {time[-1]:g} s, before the data ({stop:g} s)")
@@ -26,17 +31,20 @@ def figures(path, bits, code, supply_volts, swing=NOMINAL_SWING):
     rail = np.trapezoid(vectors["rail"][window], time[window]) / (time[window][-1] - time[window][0])
     expected = VREF * ratio(code)
     rail_error = 100 * (rail - expected) / expected
+    headroom = vectors["supply"] - vectors["rail"] - np.abs(vectors["vdsat"])
+    pass_margin = 1e3 * headroom[window].min()
 
     result = decode(time, vectors["out"], FIRST_SAMPLE, CLOCK_PERIOD, symbol_units(bits), swing)
     figures = {
         "power_mw": -1e3 * current * supply_volts,
         "rail_error_pct": rail_error,
+        "pass_margin_mv": pass_margin,
         "latency_cycles": result["latency"],
         "sample_phase_sixteenths": result["phase"],
         "decision_margin_mv": 1e3 * result["margin"],
         "symbol_errors": result["errors"],
     }
-    if abs(rail_error) > GUARD_PCT:
+    if abs(rail_error) > GUARD_PCT or pass_margin <= 0:
         figures["symbol_errors"] = result["judged"]
     return figures
 
