@@ -1,4 +1,6 @@
-* ldo rail settling after enable, 12 mA load
+* ldo rail settling after enable, shaper_analog held at the reset code
+
+.include cells/shaper_analog.spice
 
 * supply, reference and controls
 vdd vdd 0 {vdd}
@@ -22,23 +24,41 @@ rt2 t2_src trim2 1k
 rt3 t3_src trim3 1k
 rt4 t4_src trim4 1k
 
-* blocks, loop closed as in the level above
-xbias vdd 0 en ibias1 ibias2 bias
-xldo vdd 0 en vref trim0 trim1 trim2 trim3 trim4 ibias1 ibias2 fb fb gate gate vreg vpd ldo
+* reset code: p low, n and balance high
+vunit_high unit_high 0 {vdd}
+vunit_low unit_low 0 0
+rp0 unit_low p0 50
+rp1 unit_low p1 50
+rp2 unit_low p2 50
+rp3 unit_low p3 50
+rp4 unit_low p4 50
+rp5 unit_low p5 50
+rn0 unit_high n0 50
+rn1 unit_high n1 50
+rn2 unit_high n2 50
+rn3 unit_high n3 50
+rn4 unit_high n4 50
+rn5 unit_high n5 50
+rbal0 unit_high bal0 50
+rbal1 unit_high bal1 50
+
+* macro analog part
+xana vdd 0 en vref trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 bal0 bal1 outp outn vreg shaper_analog
+
+* line load
+rline outp outn 100
+cline_p outp 0 1p
+cline_n outn 0 1p
 
 * expected rail for the code in use
 vexpected expected 0 {0.6*2*(1 + 0.0075*(trim - 16))}
 
-* dac stand-in, 100 ohm and 20 pF
-rload vreg 0 100
-cload vreg 0 20p
-
 .control
-save vdd vreg en expected @m.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+save vdd vreg en expected @m.xana.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n 6.5u 0 5n
 let last = length(vreg) - 1
 let rail_error_pct = 100 * abs(vreg[last] - expected[last]) / expected[last]
-let vdsat = @m.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsat = @m.xana.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 let pass_margin_mv = 1000 * (vdd[last] - vreg[last] - abs(vdsat[last]))
 let vdd_final = vdd[last]
 print rail_error_pct pass_margin_mv

@@ -8,39 +8,52 @@ xen_buf_n en_on en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xen_buf_p en_on en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias mirrors
-* 10 uA tail, W/L 20 keeps vsd near 0.15 V at ss cold
 xbias1_d ibias1 ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xtail tail ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 40 uA into each side of the nmos mirror
-* The extra current lowers the impedance at md, where Cc lands, so the md pole stays near 25 MHz.
+* 20 uA tail, 2:1, still about 0.29 V of vsd at ss cold
+xtail tail ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 xbias2_d ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xboost_d md ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
-xboost_o o1 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+* 20 uA tops of the folded legs, L 4 so that o1 sees about 10 Mohm
+* Their mismatch goes straight to the input, 0.3 mV sigma each at this area.
+xboost_d md ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+xboost_o o1 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+* cascode bias, 0.84 V at ss cold to 0.98 V at ff hot, keeps 0.15 V or more on the mirror
+xcas_p vcas ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xcas_n vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* first stage
-* lvt pair, because the 0.6 V common mode leaves no room for a standard-vt pair at ss cold
-xin_ref md vref tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xin_fb o1 fb_amp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* 45 uA per side, L 4 for gain
-xload_d md md vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xload_o o1 md vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* first stage, folded into a cascoded nmos mirror
+* The pair drains sit on the cascode sources nd and no, which stay within a few mV of each
+* other, so the rail no longer moves with o1 over load and corner.
+* lvt pair, because a standard-vt pair leaves the tail in triode at ss cold
+* 240 um2 each, about 0.7 mV sigma of vt, the largest offset term left
+xin_ref nd vref tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xin_fb no fb_amp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+* 30 uA per side, L 4 for matching, kept small because md carries their gates
+xload_d nd md vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xload_o no md vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* short cascodes, so the poles at nd and no stay near 100 MHz
+xcasc_d md vcas nd vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcasc_o o1 vcas no vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * compensation
 * Cc returns to md, never to o1, because the path from o1 to vreg is non-inverting.
-* 5 pF, crossover near 0.8 MHz
+* 5 pF, crossover 1.2 to 2.4 MHz at 4 mA
 xcc vreg md sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-* 40 pF and 3k on o1, zero near 1.3 MHz
-xc1 o1 c1z sky130_fd_pr__cap_mim_m3_1 w=141.27 l=141.27
+* 20 pF and 3k on o1, zero near 2.6 MHz
+* The 3k damps the inner loop through Cc near 15 MHz, and the 20 pF sets how fast o1 settles
+* after enable at the 6 uA bias of ss cold.
+xc1 o1 c1z sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 xc1_r c1z vss vss sky130_fd_pr__res_high_po w=0.69 l=5.25
 
 * start-up charge pump on o1
-* While the rail is below about 0.7 V, 80 uA goes straight into o1, so the slow slew of C1 does not set the enable time.
+* While the rail is below about 0.6 V, 80 uA goes straight into o1, so the slow slew of C1 does not set the enable time.
+* The release is at 0.61 V at ss cold and 0.65 V at ff hot, well under the 1.056 V rail of code 0.
 xlow_p low_rail vreg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlow_n low_rail vreg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_p rail_ok low_rail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xok_n rail_ok low_rail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick kick ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
-xkick_sw o1 rail_ok kick vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L 1, because a minimum switch leaks 0.1 uA into o1 at ff hot, 0.4 mV of offset
+xkick_sw o1 rail_ok kick vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage
 * wide, so o1 moves little from 4 to 14 mA
@@ -97,39 +110,42 @@ xtbuf4_p trim4_t trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 
 * feedback divider, 50k
 * tap<code> sits at 1/ratio(code) of the string, segments sized from the trim law
-xrtop vreg tap0 vss sky130_fd_pr__res_high_po w=0.69 l=44.66
-xrtap0 tap0 tap1 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
-xrtap1 tap1 tap2 vss sky130_fd_pr__res_high_po w=5.73 l=2.88
-xrtap2 tap2 tap3 vss sky130_fd_pr__res_high_po w=5.73 l=2.81
-xrtap3 tap3 tap4 vss sky130_fd_pr__res_high_po w=5.73 l=2.74
-xrtap4 tap4 tap5 vss sky130_fd_pr__res_high_po w=5.73 l=2.68
-xrtap5 tap5 tap6 vss sky130_fd_pr__res_high_po w=5.73 l=2.61
-xrtap6 tap6 tap7 vss sky130_fd_pr__res_high_po w=5.73 l=2.55
-xrtap7 tap7 tap8 vss sky130_fd_pr__res_high_po w=5.73 l=2.49
-xrtap8 tap8 tap9 vss sky130_fd_pr__res_high_po w=5.73 l=2.43
-xrtap9 tap9 tap10 vss sky130_fd_pr__res_high_po w=5.73 l=2.37
-xrtap10 tap10 tap11 vss sky130_fd_pr__res_high_po w=5.73 l=2.31
-xrtap11 tap11 tap12 vss sky130_fd_pr__res_high_po w=5.73 l=2.26
-xrtap12 tap12 tap13 vss sky130_fd_pr__res_high_po w=5.73 l=2.20
-xrtap13 tap13 tap14 vss sky130_fd_pr__res_high_po w=5.73 l=2.15
-xrtap14 tap14 tap15 vss sky130_fd_pr__res_high_po w=5.73 l=2.10
-xrtap15 tap15 tap16 vss sky130_fd_pr__res_high_po w=5.73 l=2.05
-xrtap16 tap16 tap17 vss sky130_fd_pr__res_high_po w=5.73 l=2.00
-xrtap17 tap17 tap18 vss sky130_fd_pr__res_high_po w=5.73 l=1.95
-xrtap18 tap18 tap19 vss sky130_fd_pr__res_high_po w=5.73 l=1.90
-xrtap19 tap19 tap20 vss sky130_fd_pr__res_high_po w=5.73 l=1.86
-xrtap20 tap20 tap21 vss sky130_fd_pr__res_high_po w=5.73 l=1.81
-xrtap21 tap21 tap22 vss sky130_fd_pr__res_high_po w=5.73 l=1.77
-xrtap22 tap22 tap23 vss sky130_fd_pr__res_high_po w=5.73 l=1.72
-xrtap23 tap23 tap24 vss sky130_fd_pr__res_high_po w=5.73 l=1.68
-xrtap24 tap24 tap25 vss sky130_fd_pr__res_high_po w=5.73 l=1.64
-xrtap25 tap25 tap26 vss sky130_fd_pr__res_high_po w=5.73 l=1.60
-xrtap26 tap26 tap27 vss sky130_fd_pr__res_high_po w=5.73 l=1.56
-xrtap27 tap27 tap28 vss sky130_fd_pr__res_high_po w=5.73 l=1.52
-xrtap28 tap28 tap29 vss sky130_fd_pr__res_high_po w=5.73 l=1.48
-xrtap29 tap29 tap30 vss sky130_fd_pr__res_high_po w=5.73 l=1.44
-xrtap30 tap30 tap31 vss sky130_fd_pr__res_high_po w=5.73 l=1.41
-xrbot tap31 vss vss sky130_fd_pr__res_high_po w=0.69 l=46.53
+* The contact heads carry no temperature coefficient, so every piece keeps its head share small
+* and the ends are wide. Tap steps are 10 um wide (head share 18%), the ends 2.85 um wide and
+* long, which holds the ratio within 0.1% over corners and gives 0.09% sigma for each end.
+xrtop vreg tap0 vss sky130_fd_pr__res_high_po w=2.85 l=188.01
+xrtap0 tap0 tap1 vss sky130_fd_pr__res_high_po w=10 l=6.09
+xrtap1 tap1 tap2 vss sky130_fd_pr__res_high_po w=10 l=5.97
+xrtap2 tap2 tap3 vss sky130_fd_pr__res_high_po w=10 l=5.85
+xrtap3 tap3 tap4 vss sky130_fd_pr__res_high_po w=10 l=5.73
+xrtap4 tap4 tap5 vss sky130_fd_pr__res_high_po w=10 l=5.61
+xrtap5 tap5 tap6 vss sky130_fd_pr__res_high_po w=10 l=5.50
+xrtap6 tap6 tap7 vss sky130_fd_pr__res_high_po w=10 l=5.39
+xrtap7 tap7 tap8 vss sky130_fd_pr__res_high_po w=10 l=5.29
+xrtap8 tap8 tap9 vss sky130_fd_pr__res_high_po w=10 l=5.18
+xrtap9 tap9 tap10 vss sky130_fd_pr__res_high_po w=10 l=5.08
+xrtap10 tap10 tap11 vss sky130_fd_pr__res_high_po w=10 l=4.98
+xrtap11 tap11 tap12 vss sky130_fd_pr__res_high_po w=10 l=4.88
+xrtap12 tap12 tap13 vss sky130_fd_pr__res_high_po w=10 l=4.79
+xrtap13 tap13 tap14 vss sky130_fd_pr__res_high_po w=10 l=4.70
+xrtap14 tap14 tap15 vss sky130_fd_pr__res_high_po w=10 l=4.61
+xrtap15 tap15 tap16 vss sky130_fd_pr__res_high_po w=10 l=4.52
+xrtap16 tap16 tap17 vss sky130_fd_pr__res_high_po w=10 l=4.43
+xrtap17 tap17 tap18 vss sky130_fd_pr__res_high_po w=10 l=4.35
+xrtap18 tap18 tap19 vss sky130_fd_pr__res_high_po w=10 l=4.26
+xrtap19 tap19 tap20 vss sky130_fd_pr__res_high_po w=10 l=4.18
+xrtap20 tap20 tap21 vss sky130_fd_pr__res_high_po w=10 l=4.10
+xrtap21 tap21 tap22 vss sky130_fd_pr__res_high_po w=10 l=4.03
+xrtap22 tap22 tap23 vss sky130_fd_pr__res_high_po w=10 l=3.95
+xrtap23 tap23 tap24 vss sky130_fd_pr__res_high_po w=10 l=3.88
+xrtap24 tap24 tap25 vss sky130_fd_pr__res_high_po w=10 l=3.80
+xrtap25 tap25 tap26 vss sky130_fd_pr__res_high_po w=10 l=3.73
+xrtap26 tap26 tap27 vss sky130_fd_pr__res_high_po w=10 l=3.66
+xrtap27 tap27 tap28 vss sky130_fd_pr__res_high_po w=10 l=3.59
+xrtap28 tap28 tap29 vss sky130_fd_pr__res_high_po w=10 l=3.53
+xrtap29 tap29 tap30 vss sky130_fd_pr__res_high_po w=10 l=3.46
+xrtap30 tap30 tap31 vss sky130_fd_pr__res_high_po w=10 l=3.40
+xrbot tap31 vss vss sky130_fd_pr__res_high_po w=2.85 l=195.74
 
 * tap tree, trim0 at the leaves
 * minimum switches, since they carry no DC current
@@ -265,6 +281,9 @@ xtg4_0bp sel3_1 trim4_b fb_tap vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 * wire estimates
 cw_md md vss 5f
 cw_o1 o1 vss 5f
+cw_nd nd vss 5f
+cw_no no vss 5f
+cw_vcas vcas vss 5f
 cw_gd gate_drv vss 50f
 cw_fb fb_amp vss 10f
 cw_tap fb_tap vss 20f

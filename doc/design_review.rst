@@ -66,3 +66,53 @@ Second review of the plan
      - misses a limit, hidden from the bench
      - The ldo exports a second break, gate_drv and gate. The stability bench opens each break in turn and reports the lowest margin over every unity crossing of both loop gains. The mirror ratio is 1:20.
      - phase_margin row at every corner, load and code.
+
+Review of the changed regulator
+-------------------------------
+
+The two fixes above change the architecture, so the changed regulator was reviewed again by a reviewer who had only the specification, the plan and the change. The review used hand calculation and a small linear model of the loop; no circuit was simulated in it. Its cases, and where the first-cut ldo stands on each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the mirror running at the input pair's branch current, the mirror pole sits only about twice above the outer crossover. A case with 4 pF and a 2 MHz crossover oscillates at 11 to 21 MHz, which the gate probe shows (-22 to -66 degrees) and the fb probe hides (97 to 102 degrees).
+     - misses a limit
+     - Inject into a node with about eight times the pair's transconductance. The ldo puts 40 uA into each side of the mirror (5 uA a side from the pair) and a series 40 pF and 3 kOhm on the first stage's output.
+     - stability row, gate and fb probes, at every corner, load and code.
+   * - A series resistor with the capacitor into the low-impedance mirror node adds no useful zero and lowers the mirror pole (52 degrees falls to 13 degrees at 20 kOhm).
+     - costs margin
+     - No series resistor on the compensation capacitor.
+     - stability row.
+   * - At a 1:200 mirror the pass-gate pole is 2 to 5 MHz, and the gate follows vdd within only 5.9% at 10 MHz, which alone gives 4.1 mV pp at the output.
+     - misses the ripple limit
+     - Mirror ratio 1:20.
+     - ripple row with mismatch at every corner; supply rejection printed by the stability and ripple benches.
+   * - The capacitor loop's crossover near 10 MHz and the gate-drain capacitance of the second-stage NMOS (which sees full vdd ripple) move the rail at 10 MHz.
+     - costs margin
+     - Keep that capacitance small against the compensation capacitor and the crossover away from 10 MHz.
+     - ripple row.
+   * - The rail slews at the tail current over the compensation capacitance, about 2.1 to 2.7 us at ss, -40 C, against 2 us.
+     - misses the settling limit
+     - A start-up aid feeds the first stage's output while the rail is low. It is not enough at ss_cold and ss_hot in the first cut (2.0 to 2.8 us), so the settling row stands in signoff/pending until the regulator is reworked.
+     - settling row at every corner and codes 0, 16 and 31.
+   * - A phase margin taken as 180 - abs(angle) after wrapping to plus or minus 180 degrees reads +62 degrees for a loop at -62 degrees, and voltage-only injection at the gate shows no crossing at all.
+     - breaks the stability bench
+     - Two-injection (Tian) probe at both breaks; the phase is unwrapped from its DC value, normalised into (-270, 90] degrees, and tests cover a loop with positive feedback at DC.
+     - tests/test_loopgain.py.
+   * - The load type changes the margin by up to 49 degrees in a slow design.
+     - costs margin
+     - The stability bench uses the current-sink load, the worse of the two.
+     - stability row.
+   * - A standard-threshold PMOS pair at 0.6 V common mode leaves no headroom at ss, -40 C, 1.62 V.
+     - dead regulator
+     - pfet_01v8_lvt input pair.
+     - stability and start-up rows at ss_cold.
+   * - A conditionally stable loop is not caught by a phase-margin figure alone.
+     - costs margin
+     - None yet: the stability bench does not report gain margin at -180 degree crossings above unity. The review found no conditional stability in its model.
+     - not run.
