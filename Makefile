@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: setup build logic main test pytest signoff prbs9-full clean
+.PHONY: setup build logic main test pytest signoff blocks prbs9-full clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -35,6 +35,21 @@ signoff:
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; echo "pending rows:"; cat signoff/pending; exit $$status
+
+# block benches at the four corners
+blocks: build
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim benches/blocks.toml dac_block --corner $$corner; \
+	  signoff sim benches/blocks.toml logic_tt --corner $$corner; \
+	done
+
+# one whole PRBS-9 period at tt
+prbs9-full: build
+	mkdir -p build/prbs9_full
+	$(PYTHON) scripts/make_stimulus.py build/prbs9_full/stimulus.spice 511
+	sed -e 's#benches/prbs9_stimulus.spice#build/prbs9_full/stimulus.spice#' \
+	    -e 's#^tran 50p 1066n.*#tran 50p 4130n 0 100p#' benches/prbs9.sp > build/prbs9_full/prbs9_full.sp
+	signoff sim benches/full.toml prbs9_full --corner tt
 
 clean:
 	rm -rf build

@@ -49,7 +49,7 @@ cloadn outn 0 1p
 
 .control
 save v(outp) v(outn) v(vreg) v(vdd) i(vsupply) @m.xdut.xanalog.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
-tran 10p {data_stop(len(bits)):.4e} 0 25p
+tran 50p {data_stop(len(bits)):.4e} 0 100p
 wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(vdd) @m.xdut.xanalog.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

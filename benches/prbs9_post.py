@@ -16,4 +16,5 @@ if __name__ == "__main__":
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
-    report(figures(os.path.join(folder, "prbs9.txt"), prbs(9, BITS), CODE, float(os.environ["SIGNOFF_VDD"])))
+    bits = int(sys.argv[1]) if len(sys.argv) > 1 else BITS
+    report(figures(os.path.join(folder, "prbs9.txt"), prbs(9, bits), CODE, float(os.environ["SIGNOFF_VDD"])))

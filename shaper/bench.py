@@ -49,6 +49,8 @@ def analog_deck(env, extra=""):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT}/cells/shaper_analog.spice",
+        "* levels are read to 0.01% of the span",
+        ".options reltol=1e-4",
         ".param vsup=1.8 ripple=0 supply_ac=0",
         ".param " + " ".join(f"{name}=0" for name in UNIT_NAMES),
         ".param t0=0 t1=0 t2=0 t3=0 t4=16",
