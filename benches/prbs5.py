@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from shaper import bench, tester
+from shaper import bench
 from shaper.prbs import prbs
 from shaper.session import Session, run_batch
 from shaper.stimulus import data_pwl, data_stop, pwl_source
@@ -63,13 +63,7 @@ wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(vdd) @m.xdut.xanalog.xldo.
 def main():
     env = bench.environment()
     with Session(bench.analog_deck(env), env["dir"]) as session:
-        def level(code, units):
-            session.set_params(**bench.trim_bits(code), **bench.unit_bits(units))
-            return session.operating_point(["v(outp)-v(outn)"])[0]
-
-        session.set_temperature(bench.TRIM_CELSIUS)
-        session.set_params(vsup=bench.TRIM_VOLTS)
-        code, _ = tester.search(lambda trim: level(trim, 6) - level(trim, 0))
+        code, _ = bench.tester_trim(session)
     print(f"trim_code = {code}")
 
     bits = prbs(5) * PERIODS

@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from shaper import bench, tester
+from shaper import bench
 from shaper.ripple import peak_to_peak
 from shaper.session import Session
 from shaper.waves import read_wrdata
@@ -23,18 +23,12 @@ def main():
     deck = bench.analog_deck(env)
 
     with Session(deck, env["dir"]) as session:
-        def level(code, units):
-            session.set_params(**bench.trim_bits(code), **bench.unit_bits(units))
-            return session.operating_point(["v(outp)-v(outn)"])[0]
-
-        session.set_temperature(bench.TRIM_CELSIUS)
-        session.set_params(vsup=bench.TRIM_VOLTS)
-        code, _ = tester.search(lambda trim: level(trim, 6) - level(trim, 0))
+        code, _ = bench.tester_trim(session)
         print(f"trim_code = {code}")
 
-        session.set_temperature(float(env["temp"]))
-        session.set_params(vsup=float(env["vdd"]))
-        swing = level(code, 6) - level(code, 0)
+        # full-scale code, data held at zero
+        bench.run_conditions(session, env)
+        swing = bench.full_scale_swing(session, code)
         healthy = bench.rail_guard(session, code)
         if not healthy or swing < bench.LEAST_SWING:
             print("ripple_mvpp = 999")

@@ -42,9 +42,11 @@ def main(waves, folder):
     nrz = (np.repeat(bits, 64) - 0.5) * swing
     frequency = np.fft.rfftfreq(grid.size, step)
     figure, axis = plt.subplots(figsize=(7, 3))
-    for label, signal in (("NRZ, same swing", nrz), ("shaper", shaped - shaped.mean())):
-        power = np.abs(np.fft.rfft(signal * np.hanning(signal.size))) ** 2
-        axis.plot(1e-6 * frequency, 10 * np.log10(power / power.max() + 1e-15), label=label)
+    spectra = {label: np.abs(np.fft.rfft(signal * np.hanning(signal.size))) ** 2
+               for label, signal in (("NRZ, same swing", nrz), ("shaper", shaped - shaped.mean()))}
+    reference = spectra["NRZ, same swing"].max()
+    for label, power in spectra.items():
+        axis.plot(1e-6 * frequency, 10 * np.log10(power / reference + 1e-15), label=label)
     axis.set_xlim(0, 500)
     axis.set_ylim(-70, 5)
     axis.set_xlabel("frequency (MHz)")

@@ -3,6 +3,7 @@
 import os
 import sys
 
+from . import tester
 from .divider import ratio
 from .encoder import encode
 
@@ -86,6 +87,28 @@ def analog_deck(env, extra=""):
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return path
+
+
+def held_level(session, code, units):
+    """Differential output with `units` held high at trim `code`."""
+    session.set_params(**trim_bits(code), **unit_bits(units))
+    return session.operating_point(["v(outp)-v(outn)"])[0]
+
+
+def full_scale_swing(session, code):
+    return held_level(session, code, 6) - held_level(session, code, 0)
+
+
+def tester_trim(session):
+    """Trim search at 27 C and 1.8 V, as on the tester; returns the code and the swings read."""
+    session.set_temperature(TRIM_CELSIUS)
+    session.set_params(vsup=TRIM_VOLTS)
+    return tester.search(lambda code: full_scale_swing(session, code))
+
+
+def run_conditions(session, env):
+    session.set_temperature(float(env["temp"]))
+    session.set_params(vsup=float(env["vdd"]))
 
 
 PASS_VDSAT = "@m.xdut.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]"
