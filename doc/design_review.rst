@@ -82,7 +82,7 @@ The two fixes above change the architecture, so the changed regulator was review
      - Covered by
    * - With the mirror running at the input pair's branch current, the mirror pole sits only about twice above the outer crossover. A case with 4 pF and a 2 MHz crossover oscillates at 11 to 21 MHz, which the gate probe shows (-22 to -66 degrees) and the fb probe hides (97 to 102 degrees).
      - misses a limit
-     - Inject into a node with about eight times the pair's transconductance. The ldo puts 40 uA into each side of the mirror (5 uA a side from the pair) and a series 40 pF and 3 kOhm on the first stage's output.
+     - Inject into a node of much lower impedance than the pair's. The first stage is folded into a cascoded NMOS mirror with 20 uA injected into each side (10 uA a side from the pair), the capacitor lands on the mirror's diode side, and a series 20 pF and 3 kOhm network on the first stage's output sets the outer crossover.
      - stability row, gate and fb probes, at every corner, load and code.
    * - A series resistor with the capacitor into the low-impedance mirror node adds no useful zero and lowers the mirror pole (52 degrees falls to 13 degrees at 20 kOhm).
      - costs margin
@@ -91,15 +91,15 @@ The two fixes above change the architecture, so the changed regulator was review
    * - At a 1:200 mirror the pass-gate pole is 2 to 5 MHz, and the gate follows vdd within only 5.9% at 10 MHz, which alone gives 4.1 mV pp at the output.
      - misses the ripple limit
      - Mirror ratio 1:20.
-     - ripple row with mismatch at every corner; supply rejection printed by the stability and ripple benches.
+     - ripple row with mismatch at every corner (worst 1.39 mV pp); supply rejection printed by the stability and ripple benches.
    * - The capacitor loop's crossover near 10 MHz and the gate-drain capacitance of the second-stage NMOS (which sees full vdd ripple) move the rail at 10 MHz.
      - costs margin
      - Keep that capacitance small against the compensation capacitor and the crossover away from 10 MHz.
      - ripple row.
    * - The rail slews at the tail current over the compensation capacitance, about 2.1 to 2.7 us at ss, -40 C, against 2 us.
      - misses the settling limit
-     - A start-up aid feeds the first stage's output while the rail is low. It is not enough at ss_cold and ss_hot in the first cut (2.0 to 2.8 us), so the settling row stands in signoff/pending until the regulator is reworked.
-     - settling row at every corner and codes 0, 16 and 31.
+     - A start-up aid feeds the first stage's output while the rail is below about 0.6 V, the tail runs at 20 uA and the series capacitor on the first stage's output is 20 pF. The first cut with 40 pF took 2.0 to 2.8 us at ss_cold and ss_hot; the reworked regulator settles in 0.25 to 1.40 us.
+     - settling row at every corner and codes 0, 16 and 31 (worst 1.40 us at ss_cold, code 0).
    * - A phase margin taken as 180 - abs(angle) after wrapping to plus or minus 180 degrees reads +62 degrees for a loop at -62 degrees, and voltage-only injection at the gate shows no crossing at all.
      - breaks the stability bench
      - Two-injection (Tian) probe at both breaks; the phase is unwrapped from its DC value, normalised into (-270, 90] degrees, and tests cover a loop with positive feedback at DC.

@@ -15,7 +15,34 @@ The levels come from a voltage-mode DAC with non-binary weights. Each side has s
 
 ## Results
 
-FILL_RESULTS
+All figures below come from one run of `signoff run signoff/shaper.toml` on commit 25a8a13, on the schematic of every block (no layout is drawn yet), over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner. Figures from the model do not exist yet.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Level error, default trim | at most 2% of span | 0.084% | ss_cold, sample 8 | schematic |
+| Level error, after trim | at most 2% of span | 0.086% | ss_cold, sample 25 | schematic |
+| Full-scale swing after trim, -40/27/125 C and 1.62/1.8/1.98 V | 1.14 to 1.26 V | 1.171 to 1.223 V | low end at ss_cold, 125 C, 1.62 V | schematic |
+| Full-scale swing at the default code (reported) | none | 1.094 to 1.306 V | | schematic |
+| Output ripple from 50 mV pp at 10 MHz on vdd, full scale | at most 3 mV pp | 1.39 mV pp | ss_cold, sample 9 | schematic |
+| Regulator phase margin, 4 to 14 mA, codes 0, 16, 31 | at least 45 degrees | 46.3 degrees | ff_hot, 4 mA, code 0 | schematic |
+| Rail settling to 1% after enable, 12 mA | at most 2 us | 1.40 us | ss_cold, code 0 | schematic |
+| Rail error after a slow supply ramp | at most 1% | 0.011% | ss_cold | schematic |
+| Power, PRBS-9, first 128 bits | at most 50 mW | 24.3 mW | tt | schematic |
+| Symbol errors, PRBS-9, first 128 bits | 0 | 0 | tt | schematic |
+| Symbol errors, two periods of PRBS-5 | 0 | 0 | every corner | schematic |
+| First side lobe against NRZ (model) | at least 15 dB (stretch 20 dB) | not measured | | model not built |
+| Model against extracted transistors | at most 1.5 dB | not measured | | model and layout not built |
+| Logic bench, reset test, slack, routing | see the specification | not measured | | not built |
+
+The trim codes that the tester procedure picked were 16 to 17 at tt, 24 to 26 at ss_cold and ss_hot, and 7 to 8 at ff_hot. The phase margin is the lowest over every unity crossing of the loop gain taken at both loop breaks (divider tap and pass gate). What is not built or not met stands in `signoff/pending`, which CI prints.
+
+The plots below come from `make main` on the same commit: the staircase of the whole circuit at tt, and its spectrum over the 128 bits against NRZ of the same swing (a plain FFT of one run, not the model's side-lobe figure). They are copied from `build/` into `doc/plots/`.
+
+![staircase](doc/plots/staircase_tt.png)
+
+![spectrum](doc/plots/spectrum_tt.png)
+
+The run took 24 min 50 s on 8 cores. The longest single simulation is the PRBS-9 run of the whole circuit at tt, about 13 minutes in one thread.
 
 ## Running it
 
