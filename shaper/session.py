@@ -22,6 +22,17 @@ class SessionError(RuntimeError):
     pass
 
 
+def first_failure(lines, ignored=()):
+    """First line in which ngspice reports a failure, or None."""
+    for line in lines:
+        lowered = line.lower()
+        if any(text in line for text in ignored):
+            continue
+        if any(failure in lowered for failure in FAILURES):
+            return line.strip()
+    return None
+
+
 def write_spiceinit(folder):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
@@ -35,10 +46,9 @@ def run_batch(deck, folder):
         code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     with open(log_path) as log:
-        for line in log:
-            lowered = line.lower()
-            if any(failure in lowered for failure in FAILURES):
-                raise SessionError(f"{log_path}: {line.strip()}")
+        failure = first_failure(log)
+    if failure:
+        raise SessionError(f"{log_path}: {failure}")
     if code != 0:
         raise SessionError(f"ngspice exited with {code}, see {log_path}")
     return log_path
@@ -56,12 +66,10 @@ class Session:
         # it is parsed once in batch mode first, where nothing waits.
         check = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        for line in check.stdout.splitlines():
-            # a deck without analyses is what a session starts from
-            if "incomplete or empty netlist" in line:
-                continue
-            if any(failure in line.lower() for failure in FAILURES):
-                raise SessionError(f"{deck}: {line.strip()}")
+        # a deck without analyses is what a session starts from
+        failure = first_failure(check.stdout.splitlines(), ignored=("incomplete or empty netlist",))
+        if failure:
+            raise SessionError(f"{deck}: {failure}")
         if "Circuit:" not in check.stdout:
             raise SessionError(f"{deck}: ngspice read no circuit")
         self.log = open(os.path.join(folder, "session.log"), "w")
@@ -89,10 +97,10 @@ class Session:
             lines.append(line.rstrip("\n"))
         else:
             raise SessionError(f"no end mark after {MAX_LINES} lines")
-        for line in lines:
-            lowered = line.lower()
-            if any(failure in lowered for failure in FAILURES) and "echo" not in lowered:
-                raise SessionError(f"ngspice said '{line.strip()}' during: {text}")
+        # the prompt echoes each command, whose text may hold any word
+        failure = first_failure(lines, ignored=("echo",))
+        if failure:
+            raise SessionError(f"ngspice said '{failure}' during: {text}")
         return lines
 
     def set_params(self, **values):

@@ -59,3 +59,11 @@ def test_temperature_holds_across_reset(tmp_path):
         session.set_params(gate=0.7)
         assert session.operating_point(["i(vone)"])[0] == hot
         assert hot != cold
+
+
+def test_first_failure_reads_each_line():
+    from shaper.session import first_failure
+    lines = ["Circuit: x", "Error: incomplete or empty netlist", "doAnalyses: TRAN:  Timestep too small"]
+    assert first_failure(lines) == "Error: incomplete or empty netlist"
+    assert first_failure(lines, ignored=("incomplete",)) == "doAnalyses: TRAN:  Timestep too small"
+    assert first_failure(["Circuit: x", "No. of Data Rows : 12"]) is None
