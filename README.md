@@ -15,7 +15,7 @@ The levels come from a voltage-mode DAC with non-binary weights. Each side has s
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/shaper.toml` on commit 25a8a13, on the schematic of every block (no layout is drawn yet), over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner. Figures from the model do not exist yet.
+All figures below come from the CI run of commit 152e65b (`.ci/run` on a clean clone, which calls `signoff run signoff/shaper.toml`), on the schematic of every block (no layout is drawn yet), over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner. Figures from the model do not exist yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -36,13 +36,13 @@ All figures below come from one run of `signoff run signoff/shaper.toml` on comm
 
 The trim codes that the tester procedure picked were 16 to 17 at tt, 24 to 26 at ss_cold and ss_hot, and 7 to 8 at ff_hot. The phase margin is the lowest over every unity crossing of the loop gain taken at both loop breaks (divider tap and pass gate). What is not built or not met stands in `signoff/pending`, which CI prints.
 
-The plots below come from `make main` on the same commit: the staircase of the whole circuit at tt, and its spectrum over the 128 bits against NRZ of the same swing (a plain FFT of one run, not the model's side-lobe figure). They are copied from `build/` into `doc/plots/`.
+The plots below come from `make main` on commit 25a8a13, whose circuits are those of the CI run: the staircase of the whole circuit at tt, and its spectrum over the 128 bits against NRZ of the same swing (a plain FFT of one run, not the model's side-lobe figure). They are copied from `build/` into `doc/plots/`.
 
 ![staircase](doc/plots/staircase_tt.png)
 
 ![spectrum](doc/plots/spectrum_tt.png)
 
-The run took 24 min 50 s on 8 cores. The longest single simulation is the PRBS-9 run of the whole circuit at tt, about 13 minutes in one thread.
+`.ci/run` took 24 min 12 s (1452 s) on 8 cores with an empty HOME, set-up and logic synthesis included. The longest single simulation is the PRBS-9 run of the whole circuit at tt, about 13 minutes in one thread, which is over the plan's budget of 10 minutes.
 
 ## Running it
 
@@ -55,7 +55,7 @@ The two commands below do all the set-up on a fresh machine (pip packages, and `
 
 The project needs `signoff`, the sign-off command of this design environment, on the PATH, together with ngspice 45, Yosys, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and this is the state of the design today.
 
-Other targets: `make blocks` runs the block benches (dac_block and logic_tt) at the four corners, and `make prbs9-full` runs a whole PRBS-9 period of the whole circuit at tt, which takes too long for CI.
+Other targets: `make blocks` runs the block benches (dac_block and logic_tt) at the four corners, and `make prbs9-full` runs a whole PRBS-9 period (511 bits) of the whole circuit at tt, which takes too long for CI. Its result is recorded under Results once it has been run.
 
 ## Layout of the repository
 
