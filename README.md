@@ -44,6 +44,16 @@ The plots below come from `make main` on commit 25a8a13, whose circuits are thos
 
 `.ci/run` took 24 min 12 s (1452 s) on 8 cores with an empty HOME, set-up and logic synthesis included. The longest single simulation is the PRBS-9 run of the whole circuit at tt, about 13 minutes in one thread, which is over the plan's budget of 10 minutes.
 
+## Known weak points
+
+Every row above that is measured is met, but a few budgets of the plan are not, and we keep them in view:
+
+- The phase margin at ff_hot and 4 mA is 46.3 degrees, against the plan's 55. More compensation capacitance fixes it there but takes ss_cold at 14 mA down to 45 degrees.
+- The pass device has 146 mV of margin out of triode at ss_hot with vdd at the 1.595 V ripple trough and the highest trimmed rail, against the plan's 150 mV (stability bench at trim 28, schematic).
+- The rail's rejection of supply ripple at 10 MHz is 23.7 dB at worst in the stability bench, against the plan's 28 dB. The ripple row still holds with 1.39 mV pp at the output.
+- The pre-drivers' skew follows the rail. It is 11 ps at tt with a 1.2 V rail, but 78 ps at ss_cold with a 1.29 V rail and 40 ps at ff_hot with 1.12 V (the dac_block bench, and copies of it with the rail set to those values, on the schematic), against a budget of 30 ps.
+- The stability bench does not report gain margin at a -180 degree crossing above unity, so a conditionally stable loop would not show in its figure.
+
 ## Running it
 
 The two commands below do all the set-up on a fresh machine (pip packages, and `patch` from Debian where it is missing), build the logic netlist from its RTL and run.
