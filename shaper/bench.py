@@ -3,14 +3,11 @@
 import os
 import sys
 
-from . import tester
-from .divider import ratio
+from . import guard, tester
 from .encoder import encode
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNIT_NAMES = [f"{side}{index}" for side in "pn" for index in range(6)] + ["bal0", "bal1"]
-GUARD_PCT = 1.5
-VREF = 0.6
 LEAST_SWING = 0.6
 TRIM_CELSIUS = 27.0
 TRIM_VOLTS = 1.8
@@ -43,7 +40,7 @@ def trim_bits(code):
     return {f"t{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def analog_deck(env, extra=""):
+def analog_deck(env):
     """A deck of shaper_analog with held codes, driven like the tester does."""
     lines = [
         "shaper_analog at held codes",
@@ -80,7 +77,6 @@ def analog_deck(env, extra=""):
         "rload outp outn 100",
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
-        extra,
         ".end",
     ]
     path = os.path.join(env["dir"], "analog.sp")
@@ -121,12 +117,11 @@ def rail_guard(session, code, label=""):
     that the bench's figure assumes.
     """
     rail, supply, vdsat = session.operating_point(["v(vreg)", "v(vdd)", PASS_VDSAT])
-    expected = VREF * ratio(code)
-    error = 100 * (rail - expected) / expected
+    error = guard.rail_error_pct(rail, code)
     margin = 1e3 * (supply - rail - abs(vdsat))
     print(f"rail_error{label}_pct = {error:.4f}")
     print(f"pass_margin{label}_mv = {margin:.2f}")
-    return abs(error) <= GUARD_PCT and margin > 0
+    return guard.holds(error, margin)
 
 
 def fail(message):

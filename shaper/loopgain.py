@@ -5,8 +5,9 @@ import sys
 
 import numpy as np
 
+from shaper import guard
+
 PROBES = ("gate", "fb")
-RAIL_TOLERANCE_PCT = 1.5
 
 
 def read_columns(path, count):
@@ -113,7 +114,7 @@ def main(argv=None):
     for name in ("rail_error_pct", "pass_margin_mv"):
         if name not in figures:
             raise ValueError(f"op.txt lacks {name}")
-    op_good = figures["rail_error_pct"] <= RAIL_TOLERANCE_PCT and figures["pass_margin_mv"] > 0
+    op_good = guard.holds(figures["rail_error_pct"], figures["pass_margin_mv"])
 
     results = {}
     for probe in PROBES:

@@ -5,9 +5,9 @@ import sys
 
 import numpy as np
 
+from shaper import guard
 from shaper.loopgain import read_figures
 
-RAIL_TOLERANCE_PCT = 1.5
 NOT_SETTLED_US = 99.0
 
 
@@ -96,7 +96,7 @@ def main(argv=None):
 
     edge = rising_edge(time, enable, 0.5 * figures["vdd"])
     settled = settling_time(time, rail, edge)
-    op_good = figures["rail_error_pct"] <= RAIL_TOLERANCE_PCT and figures["pass_margin_mv"] > 0
+    op_good = guard.holds(figures["rail_error_pct"], figures["pass_margin_mv"])
     if not op_good:
         print("operating point outside the guard: the settling time is not valid")
     if settled is None:

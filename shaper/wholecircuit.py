@@ -1,17 +1,13 @@
 """Figures of a whole-circuit run: decoded symbols, power and the rail guard."""
 
-import os
-
 import numpy as np
 
-from .divider import ratio
+from . import guard
 from .encoder import symbol_units
 from .stimulus import CLOCK_PERIOD, DATA_START, FIRST_SAMPLE, BIT_TIME
 from .symbols import decode
 from .waves import read_wrdata
 
-VREF = 0.6
-GUARD_PCT = 1.5
 NOMINAL_SWING = 1.2
 
 
@@ -29,8 +25,7 @@ def figures(path, bits, code, supply_volts, swing=NOMINAL_SWING):
     window = (time >= DATA_START) & (time <= stop)
     current = np.trapezoid(vectors["current"][window], time[window]) / (time[window][-1] - time[window][0])
     rail = np.trapezoid(vectors["rail"][window], time[window]) / (time[window][-1] - time[window][0])
-    expected = VREF * ratio(code)
-    rail_error = 100 * (rail - expected) / expected
+    rail_error = guard.rail_error_pct(rail, code)
     headroom = vectors["supply"] - vectors["rail"] - np.abs(vectors["vdsat"])
     pass_margin = 1e3 * headroom[window].min()
 
@@ -44,7 +39,7 @@ def figures(path, bits, code, supply_volts, swing=NOMINAL_SWING):
         "decision_margin_mv": 1e3 * result["margin"],
         "symbol_errors": result["errors"],
     }
-    if abs(rail_error) > GUARD_PCT or pass_margin <= 0:
+    if not guard.holds(rail_error, pass_margin):
         figures["symbol_errors"] = result["judged"]
     return figures
 

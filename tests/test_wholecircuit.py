@@ -44,3 +44,11 @@ def test_short_record_is_refused(tmp_path):
     (tmp_path / "short.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(ValueError):
         figures(tmp_path / "short.txt", BITS, 16, 1.8)
+
+
+def test_guard_rail_error_and_limits():
+    from shaper import guard
+    assert guard.rail_error_pct(1.2 * 1.01, 16) == pytest.approx(1.0)
+    assert guard.rail_error_pct(0.6 * 2 * (1 + 0.0075 * 15) * 0.99, 31) == pytest.approx(-1.0)
+    assert guard.holds(1.4, 10) and guard.holds(-1.4, 10)
+    assert not guard.holds(1.6, 10) and not guard.holds(-1.6, 10) and not guard.holds(0.0, -1)
