@@ -15,7 +15,7 @@ The levels come from a voltage-mode DAC with non-binary weights. Each side has s
 
 ## Results
 
-All figures below come from the CI run of commit 152e65b (`.ci/run` on a clean clone, which calls `signoff run signoff/shaper.toml`), on the schematic of every block (no layout is drawn yet), over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner. Figures from the model do not exist yet.
+All figures below come from the CI run of commit df566d5 (`.ci/run` on a clean clone, which calls `signoff run signoff/shaper.toml`), on the schematic of every block (no layout is drawn yet), over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner. Figures from the model do not exist yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ The plots below come from `make main` on commit 25a8a13, whose circuits are thos
 
 ![spectrum](doc/plots/spectrum_tt.png)
 
-`.ci/run` took 24 min 12 s (1452 s) on 8 cores with an empty HOME, set-up and logic synthesis included. The longest single simulation is the PRBS-9 run of the whole circuit at tt, about 13 minutes in one thread, which is over the plan's budget of 10 minutes.
+`.ci/run` took 24 min 18 s (1458 s) on 8 cores with an empty HOME, set-up and logic synthesis included. The longest single simulation is the PRBS-9 run of the whole circuit at tt, about 13 minutes in one thread, which is over the plan's budget of 10 minutes.
 
 ## Known weak points
 
