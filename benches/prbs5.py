@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""prbs5 bench: tester trim, then the whole circuit on two periods of PRBS-5."""
+"""prbs5 bench: tester trim, the model's block runs, then the whole circuit on two periods of PRBS-5."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from shaper import bench
+import numpy as np
+
+from shaper import bench, model, modelruns
 from shaper.prbs import prbs
 from shaper.session import Session, run_batch
-from shaper.stimulus import data_pwl, data_stop, pwl_source
+from shaper.stimulus import BIT_TIME, DATA_START, data_pwl, data_stop, pwl_source
+from shaper.waves import read_wrdata
 from shaper.wholecircuit import figures, report
 
 PERIODS = 2
@@ -60,16 +63,55 @@ wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(vdd) @m.xdut.xanalog.xldo.
     return path
 
 
+def agreement(path, bits, parameters, folder):
+    """First side lobe of the model against the transistors over one steady-state period.
+
+    The window starts half a period into the data, so the period before it has
+    filled the register and the rail, and it ends half a period before the
+    data does, so it never reads the tail after the last bit.
+    """
+    time, vectors = read_wrdata(path, ["out", "rail", "current", "supply", "vdsat"])
+    period = len(bits) * BIT_TIME
+    start = DATA_START + (len(bits) // 2) * BIT_TIME
+    samples = model.SAMPLES_PER_SYMBOL * model.SYMBOLS_PER_BIT * len(bits)
+    data_end = DATA_START + PERIODS * period
+    transistors = model.one_period(time, vectors["out"], start, period, DATA_START + BIT_TIME, data_end, samples)
+    shaped = model.waveform(bits, parameters)
+    reference = model.nrz(bits, parameters.levels[0], parameters.levels[6])
+
+    sample_time = period / samples
+    powers = {name: model.sidelobe_power(wave, sample_time)
+              for name, wave in (("transistors", transistors), ("model", shaped), ("nrz", reference))}
+    with open(os.path.join(folder, "agreement.txt"), "w") as handle:
+        handle.write("# time_s transistors_v model_v nrz_v\n")
+        for row in zip(sample_time * np.arange(samples), transistors, shaped, reference):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    return {
+        "transistor_suppression_db": 10 * np.log10(powers["nrz"] / powers["transistors"]),
+        "model_suppression_db": 10 * np.log10(powers["nrz"] / powers["model"]),
+        "agreement_db": abs(10 * np.log10(powers["model"] / powers["transistors"])),
+    }
+
+
 def main():
     env = bench.environment()
     with Session(bench.analog_deck(env), env["dir"]) as session:
         code, _ = bench.tester_trim(session)
-    print(f"trim_code = {code}")
+        print(f"trim_code = {code}")
+        parameters, model_figures = modelruns.measure(env, session, code)
+    for name, value in model_figures.items():
+        print(f"model_{name} = {value:.6g}")
 
-    bits = prbs(5) * PERIODS
+    period = prbs(5)
+    bits = period * PERIODS
     supply = float(env["vdd"])
     run_batch(whole_deck(env, bits, code, supply), env["dir"])
-    report(figures(os.path.join(env["dir"], "prbs5.txt"), bits, code, supply))
+    path = os.path.join(env["dir"], "prbs5.txt")
+    report(figures(path, bits, code, supply))
+    if parameters is None:
+        print("agreement_db = 99")
+        return
+    report(agreement(path, period, parameters, env["dir"]))
 
 
 if __name__ == "__main__":

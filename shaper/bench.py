@@ -49,7 +49,7 @@ def analog_deck(env):
         f".include {ROOT}/cells/shaper_analog.spice",
         "* levels are read to 0.01% of the span",
         ".options reltol=1e-4",
-        ".param vsup=1.8 ripple=0 supply_ac=0",
+        ".param vsup=1.8 ripple=0 supply_ac=0 rail_ac=0",
         ".param " + " ".join(f"{name}=0" for name in UNIT_NAMES),
         ".param t0=0 t1=0 t2=0 t3=0 t4=16",
         "",
@@ -77,6 +77,9 @@ def analog_deck(env):
         "rload outp outn 100",
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
+        "",
+        "* small-signal current drawn from the rail, for its response",
+        "irail_probe vreg 0 dc 0 ac {rail_ac}",
         ".end",
     ]
     return write_deck(env, "analog.sp", lines)
