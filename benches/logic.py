@@ -20,8 +20,10 @@ TESTBENCHES = (
 )
 
 CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
-# A tenth of a nanosecond for every flop keeps all outputs settled well ahead of the
-# data edge and of the sample at 2 ns a clock. The usual #1 lands on the falling edge.
+# The flop models need a real delay, because a flop behind a clock buffer would otherwise
+# take the new output of an unbuffered neighbour on the same edge. A tenth of a nanosecond
+# keeps every output settled well ahead of the data edge and of the testbench's sample at
+# 2 ns a clock, where the usual #1 would land on the falling edge.
 GATE_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#0.1")
 COMPILE_SECONDS = 300
 RUN_SECONDS = 300
