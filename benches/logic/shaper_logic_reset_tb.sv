@@ -1,4 +1,4 @@
-// Reset test of shaper_logic: no unknown output and the reset code throughout reset
+// Reset test of shaper_logic, counting unknown outputs and wrong reset-code bits
 `timescale 1ns / 1ps
 
 module shaper_logic_reset_tb;
