@@ -103,6 +103,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        tool("iverilog")
+        tool("vvp")
         if args.netlist:
             netlist = os.path.abspath(args.netlist)
             if not os.path.isfile(netlist):

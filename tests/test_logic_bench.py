@@ -39,6 +39,7 @@ def copy_project(folder, patch=None):
 def run_bench(folder, *arguments, env=None):
     environment = dict(os.environ if env is None else env)
     environment.pop("SIGNOFF_DIR", None)
+    environment["TMPDIR"] = str(folder)
     return subprocess.run([sys.executable, str(folder / "benches" / "logic.py"), *arguments],
                           cwd=folder, env=environment, capture_output=True, text=True)
 
