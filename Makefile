@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: setup build logic layout main test pytest signoff blocks crossings prbs9-full clean
+.PHONY: setup build logic layout main test pytest signoff blocks crossings prbs9-full datasheet clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -65,6 +65,12 @@ prbs9-full: build
 	sed -e 's#benches/prbs9_stimulus.spice#build/prbs9_full/stimulus.spice#' \
 	    -e 's#^tran 50p 1066n.*#tran 50p 4130n 0 100p#' benches/prbs9.sp > build/prbs9_full/prbs9_full.sp
 	signoff sim benches/full.toml prbs9_full --corner tt
+
+# datasheet and its plots from the sign-off values in build/, after a whole make test
+RUN ?= local run of commit $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON_EXE) scripts/datasheet.py --build build --run "$(RUN)" --output doc/datasheet.rst
+	$(PYTHON) scripts/plot_datasheet.py --build build --run "$(RUN)" --output doc/plots/
 
 clean:
 	rm -rf build
