@@ -93,6 +93,8 @@ The project needs `signoff`, the sign-off command of this design environment, on
 
 Other targets: `make layout` draws the array into `build/layout/dac_array.gds`, prints its strap resistances and writes the merged extracted netlist; `make blocks` runs the block benches (dac_block and logic_tt) at the four corners; `make crossings` runs them and the regulator's benches at the crossings; `make prbs9-full` runs a whole PRBS-9 period (511 bits) of the whole circuit at tt, which takes too long for CI. Its one run so far, on the first-cut circuits with the schematic array, took 55 minutes in one thread and gave 0 symbol errors over the 511 bits and 24.4 mW (schematic). It has not been run on the present circuits.
 
+`make datasheet` writes `doc/datasheet.rst` and its plots from the sign-off values in `build/`, after a whole `make test`. `RUN` names the run in the document and on every plot, for example `make datasheet RUN="CI run of commit 52c05d3"`. It fails when an input of a plot is missing, which is the case for the spectrum plot until the prbs5 bench writes the model's waveform.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -104,5 +106,5 @@ Other targets: `make layout` draws the array into `build/layout/dac_array.gds`, 
 | `shaper/` | Python measurement code: tester trim search, ngspice session, symbol decoding, level error, ripple, loop gain, settling |
 | `scripts/` | Logic synthesis and SPICE conversion, stimulus generator, plots |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, the array's floorplan, the crossings and notes on design failures |
+| `doc/` | Design review table, the array's floorplan, the crossings, notes on design failures and the generated datasheet |
 | `tests/` | pytest tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
