@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: setup build logic layout main test pytest signoff blocks crossings prbs9-full datasheet clean
+.PHONY: setup build logic layout main test pytest signoff blocks crossings prbs9-full spectrum-full datasheet clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -58,13 +58,20 @@ crossings: build
 	signoff sim benches/blocks.toml dac_block logic_tt --corner $(CROSSINGS)
 	signoff sim signoff/crossings.toml stability enable startup ripple
 
-# one whole PRBS-9 period at tt
+# a whole PRBS-9 period at tt, with 64 bits more so that one period lies in the steady state
+FULL_BITS := 575
 prbs9-full: build
 	mkdir -p build/prbs9_full
-	$(PYTHON) scripts/make_stimulus.py build/prbs9_full/stimulus.spice 511
+	$(PYTHON) scripts/make_stimulus.py build/prbs9_full/stimulus.spice $(FULL_BITS)
 	sed -e 's#benches/prbs9_stimulus.spice#build/prbs9_full/stimulus.spice#' \
-	    -e 's#^tran 50p 1066n.*#tran 50p 4130n 0 100p#' benches/prbs9.sp > build/prbs9_full/prbs9_full.sp
-	signoff sim benches/full.toml prbs9_full --corner tt
+	    -e 's#^tran 50p 1066n.*#tran 50p 4642n 0 100p#' benches/prbs9.sp > build/prbs9_full/prbs9_full.sp
+	signoff sim benches/full.toml prbs9_full --corner tt --out build/signoff/prbs9_full
+
+# the model at every corner on a whole PRBS-9 period, and at tt against make prbs9-full
+spectrum-full: build
+	signoff sim signoff/shaper.toml spectrum --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/signoff/spectrum_full
+	$(PYTHON) scripts/spectrum_full.py build/signoff/spectrum_full/spec/spectrum/tt/command.log \
+	    build/signoff/prbs9_full/spec/prbs9_full/tt/prbs9.txt --bits $(FULL_BITS)
 
 # datasheet and its plots from the sign-off values in build/, after a whole make test
 RUN ?= local run of commit $(shell git rev-parse --short HEAD)

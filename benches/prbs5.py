@@ -84,8 +84,8 @@ def agreement(path, bits, parameters, folder):
               for name, wave in (("transistors", transistors), ("model", shaped), ("nrz", reference))}
     with open(os.path.join(folder, "agreement.txt"), "w") as handle:
         handle.write("# time_s transistors_v model_v nrz_v\n")
-        for row in zip(sample_time * np.arange(samples), transistors, shaped, reference):
-            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+        for moment, *values in zip(sample_time * np.arange(samples), transistors, shaped, reference):
+            handle.write(f"{moment:.10e} " + " ".join(f"{value:.6e}" for value in values) + "\n")
     return {
         "transistor_suppression_db": 10 * np.log10(powers["nrz"] / powers["transistors"]),
         "model_suppression_db": 10 * np.log10(powers["nrz"] / powers["model"]),

@@ -24,6 +24,11 @@ def main():
         return
 
     bits = prbs(9)
+    sample_time = model.SYMBOL_TIME / model.SAMPLES_PER_SYMBOL
+    shaped = model.sidelobe_power(model.waveform(bits, parameters), sample_time)
+    reference = model.sidelobe_power(model.nrz(bits, parameters.levels[0], parameters.levels[6]), sample_time)
+    print(f"sidelobe_power_uv2 = {1e12 * shaped:.6g}")
+    print(f"nrz_sidelobe_power_uv2 = {1e12 * reference:.6g}")
     print(f"ideal_suppression_db = {model.suppression_db(bits, model.ideal_parameters()):.3f}")
     print(f"suppression_db = {model.suppression_db(bits, parameters):.3f}")
 
