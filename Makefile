@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: setup build logic layout main test pytest signoff blocks crossings prbs9-full clean
+.PHONY: setup build logic layout main flow test pytest signoff blocks crossings prbs9-full clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -32,6 +32,10 @@ build/extracted/dac_array_merged.spice: build/layout/dac_array.gds layout/merge_
 main: build
 	signoff sim signoff/shaper.toml prbs9 --corner tt
 	$(PYTHON) scripts/plot_main.py build/signoff/shaper.sim.prbs9/spec/prbs9/tt/prbs9.txt build
+
+# routed logic through the stock OpenROAD flow, with its figures
+flow:
+	$(PYTHON) benches/flow.py
 
 test: build
 	$(MAKE) pytest
