@@ -33,10 +33,10 @@ export FAST_LIB_FILES = $(CELL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.5
 
+# ports
 # Left to itself, buffer_ports picks a delay cell (clkdlybuf4s15_1), which
-# would give the pre-drivers slow edges of 0.5 ns.
+# adds 0.4 ns and a slow edge in front of every pre-driver.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
-
 
 # repair
 # Timing is repaired after the tree only once the port budgets have moved to
