@@ -12,9 +12,10 @@ export SDC_FILE = $(FLOW_DIR)/shaper_logic.sdc
 export SHAPER_SDC = $(SDC_FILE)
 
 # synthesis
-# At ss_n40C_1v60 the kit's OR cells are slow. Behind a flop an or3 takes
-# about 1 ns and an or2 0.6 ns, where inverters into a nand3 or nand2 take
-# 0.2 ns, so we keep Yosys and the resizer away from them.
+# Yosys maps with the typical Liberty, where the kit's OR cells look fine. At
+# ss_n40C_1v60 an or3 behind a flop takes 1.0 ns and an or2 0.6 ns, against
+# 0.6 ns for a nor3 and an inverter, so we keep Yosys and the resizer away
+# from them.
 export DONT_USE_CELLS = sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or2b_* \
     sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* \
     sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_*
