@@ -65,7 +65,7 @@ The output budget uses ``at_mean_arrival`` from sign-off's SDC helper (``signoff
 Corners
 -------
 
-The flow times two corners in one session, slow with ``sky130_fd_sc_hd__ss_n40C_1v60`` and fast with ``sky130_fd_sc_hd__ff_n40C_1v95``. Of the kit's two ss views at 1.60 V, the cold one is the slower for this block. Read against the routed layout of the run below, ss_100C_1v60 gave 0.40 ns of setup slack where ss_n40C_1v60 gives 0.20 ns. The kit has no view at 1.98 V, so 1.95 V stands for the top of the supply range.
+The flow times two corners in one session, slow with ``sky130_fd_sc_hd__ss_n40C_1v60`` and fast with ``sky130_fd_sc_hd__ff_n40C_1v95``. Of the kit's two ss views at 1.60 V, the cold one is the slower for this block. In an OpenROAD session of our own on the routed layout of the run below, ss_100C_1v60 gave 0.40 ns of setup slack where ss_n40C_1v60 gives 0.20 ns. The kit has no view at 1.98 V, so 1.95 V stands for the top of the supply range.
 
 Flow settings
 -------------
