@@ -126,7 +126,7 @@ def edge_slope(time, wave, threshold, start):
     return min(abs(float(np.interp(moment, time, slope))) for moment in moments)
 
 
-def transition_run(env, rail, pd_rail, supply, swing):
+def transition_run(env, rail, pd_rail, supply):
     """Output and rail current of every kind of symbol, and the edge slopes of the clock and a flop."""
     run_batch(block_deck(env, rail, pd_rail), env["dir"])
     time, waves = read_wrdata(os.path.join(env["dir"], "block.txt"),
@@ -134,7 +134,10 @@ def transition_run(env, rail, pd_rail, supply, swing):
     # ngspice counts a source's current into its positive node
     waves["current"] = -waves["supplied"]
     units = symbol_units(TRANSITION_BITS)
-    found = decode(time, waves["out"], FIRST_SAMPLE, CLOCK_PERIOD, units, swing, skip=FIRST_USED_SYMBOL)
+    # The block's own swing slices its symbols, since the held levels may belong to a different circuit.
+    running = waves["out"][time >= DATA_START]
+    block_swing = np.percentile(running, 99.5) - np.percentile(running, 0.5)
+    found = decode(time, waves["out"], FIRST_SAMPLE, CLOCK_PERIOD, units, block_swing, skip=FIRST_USED_SYMBOL)
     if found["errors"]:
         raise ValueError(f"the model's block run decodes {found['errors']} symbols wrongly")
     instants = FIRST_SAMPLE + (np.arange(len(units)) + found["latency"] + found["phase"] / 16) * CLOCK_PERIOD
@@ -245,7 +248,7 @@ def measure(env, session, code):
         return None, figures
     frequency, response = rail_response(session, env["dir"])
 
-    responses, currents, settled, slopes = transition_run(env, rail, pd_rail, supply, swing)
+    responses, currents, settled, slopes = transition_run(env, rail, pd_rail, supply)
     # each stage's input edge, as a full-swing ramp
     edges = {"clock_buffer": 100e-12, "retiming_flop": supply / slopes["clock"],
              "predriver": supply / slopes["flop"]}
