@@ -15,6 +15,8 @@ CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
 LOGIC_BENCH = ROOT / "benches" / "logic.py"
 DESIGN = Path("sky130hd") / "shaper_logic" / "base"
+SIMULATED_NETLIST = ROOT / "build" / "logic" / "shaper_logic.v"
+LIBERTY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 WORK_FOLDERS = ("logs", "objects", "reports", "results")
 CORES = 2
 
@@ -79,10 +81,10 @@ def finite(word, where):
     return value
 
 
-def parse_figures_report(text):
+def parse_figures_report(text, unrouted_count=True):
     """Slack by (corner, 'max' or 'min') in ns, and the count of unrouted nets."""
     slacks = {}
-    unrouted = None
+    unrouted = None if unrouted_count else 0
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
@@ -90,7 +92,7 @@ def parse_figures_report(text):
         where = f"line {number}"
         if len(words) == 3 and words[1] in ("max", "min"):
             slacks[(words[0], words[1])] = finite(words[2], where)
-        elif len(words) == 2 and words[0] == "unrouted" and words[1].isdigit():
+        elif unrouted_count and len(words) == 2 and words[0] == "unrouted" and words[1].isdigit():
             unrouted = int(words[1])
         else:
             raise ValueError(f"{where}: cannot read {line!r}")
@@ -170,6 +172,33 @@ def flow_figures(work=WORK):
     return figures
 
 
+def simulated_timing(work=WORK, netlist=SIMULATED_NETLIST):
+    """Worst slack of the netlist that the whole-circuit benches simulate, with the flow's corners and SDC."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise FlowError("PDK_ROOT is not set")
+    if not netlist.exists():
+        raise FlowError(f"no simulated netlist {netlist}; run make logic")
+    report = work / "simulated_timing.rpt"
+    report.unlink(missing_ok=True)
+    liberty = Path(kit) / LIBERTY
+    environment = dict(os.environ, SIMULATED_NETLIST=str(netlist), SIMULATED_REPORT=str(report),
+                       SHAPER_SDC=str(ROOT / "flow" / "shaper_logic.sdc"),
+                       SLOW_LIB_FILE=str(liberty / "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+                       FAST_LIB_FILE=str(liberty / "sky130_fd_sc_hd__ff_n40C_1v95.lib"))
+    log = work / "simulated_timing.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
+                                 str(ROOT / "flow" / "simulated_timing.tcl")],
+                                cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    if result.returncode != 0 or not report.exists():
+        raise FlowError(f"the timing of the simulated netlist stopped, see {log}")
+    slacks, _ = parse_figures_report(report.read_text(), unrouted_count=False)
+    return {"simulated_setup_slack_ns": worst_slack(slacks, "max"),
+            "simulated_hold_slack_ns": worst_slack(slacks, "min")}
+
+
 def gate_level(netlist, bench=LOGIC_BENCH):
     if not bench.exists():
         raise FlowError(f"{bench.name} is not in this tree, so the routed netlist has no gate-level run")
@@ -195,6 +224,7 @@ def main():
         run_flow()
         report(flow_figures())
         report(gate_level(WORK / "results" / DESIGN / "6_final.v"))
+        report(simulated_timing())
     except (FlowError, ValueError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ import numpy as np
 from shaper import bench, model, modelruns
 from shaper.prbs import prbs
 from shaper.session import Session, run_batch
-from shaper.stimulus import BIT_TIME, DATA_START, data_pwl, data_stop, pwl_source
+from shaper.stimulus import BIT_TIME, DATA_START, data_pwl, data_stop, pwl_source, steady_state
 from shaper.waves import read_wrdata
 from shaper.wholecircuit import figures, report
 
@@ -63,19 +63,20 @@ wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(vdd) @m.xdut.xanalog.xldo.
     return path
 
 
-def agreement(path, bits, parameters, folder):
+def agreement(path, bits, parameters, folder, latency_cycles):
     """First side lobe of the model against the transistors over one steady-state period.
 
-    The window starts half a period into the data, so the period before it has
-    filled the register and the rail, and it ends half a period before the
-    data does, so it never reads the tail after the last bit.
+    The window starts half a period into the data and ends half a period
+    before the data does, so it never reads the fill of the register or the
+    tail after the last bit.
     """
     time, vectors = read_wrdata(path, ["out", "rail", "current", "supply", "vdsat"])
     period = len(bits) * BIT_TIME
     start = DATA_START + (len(bits) // 2) * BIT_TIME
     samples = model.SAMPLES_PER_SYMBOL * model.SYMBOLS_PER_BIT * len(bits)
-    data_end = DATA_START + PERIODS * period
-    transistors = model.one_period(time, vectors["out"], start, period, DATA_START + BIT_TIME, data_end, samples)
+    first, last = steady_state(PERIODS * len(bits), latency_cycles)
+    transistors = model.one_period(time, vectors["out"], start, period, first, last, samples)
+    rail = model.one_period(time, vectors["rail"], start, period, first, last, samples)
     shaped = model.waveform(bits, parameters)
     reference = model.nrz(bits, parameters.levels[0], parameters.levels[6])
 
@@ -86,9 +87,17 @@ def agreement(path, bits, parameters, folder):
         handle.write("# time_s transistors_v model_v nrz_v\n")
         for moment, *values in zip(sample_time * np.arange(samples), transistors, shaped, reference):
             handle.write(f"{moment:.10e} " + " ".join(f"{value:.6e}" for value in values) + "\n")
+
+    # the model's rail against the transistors' rail, at the best alignment
+    modelled = model.rail_deviation(model.steady_symbols(bits), parameters)
+    measured = rail - rail.mean()
+    correlation = np.fft.irfft(np.fft.rfft(modelled) * np.conj(np.fft.rfft(measured)), samples)
     return {
         "transistor_suppression_db": 10 * np.log10(powers["nrz"] / powers["transistors"]),
         "model_suppression_db": 10 * np.log10(powers["nrz"] / powers["model"]),
+        "model_rail_rms_mv": 1e3 * np.sqrt(np.mean(modelled ** 2)),
+        "transistor_rail_rms_mv": 1e3 * np.sqrt(np.mean(measured ** 2)),
+        "rail_correlation": correlation.max() / np.sqrt(np.sum(modelled ** 2) * np.sum(measured ** 2)),
         "agreement_db": abs(10 * np.log10(powers["model"] / powers["transistors"])),
     }
 
@@ -107,11 +116,12 @@ def main():
     supply = float(env["vdd"])
     run_batch(whole_deck(env, bits, code, supply), env["dir"])
     path = os.path.join(env["dir"], "prbs5.txt")
-    report(figures(path, bits, code, supply))
+    whole = figures(path, bits, code, supply)
+    report(whole)
     if parameters is None:
         print("agreement_db = 99")
         return
-    report(agreement(path, period, parameters, env["dir"]))
+    report(agreement(path, period, parameters, env["dir"], whole["latency_cycles"]))
 
 
 if __name__ == "__main__":

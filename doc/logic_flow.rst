@@ -12,7 +12,7 @@ Running it
 
 The script clears the flow's folders under ``build/flow`` and runs ``make -f $FLOW_HOME/Makefile finish`` there on two cores, so every figure comes from the run just made. It takes a little over a minute. The routed netlist is ``build/flow/results/sky130hd/shaper_logic/base/6_final.v``, beside the GDS, DEF and SPEF, and the flow's log is ``build/flow/make.log``. A failed step, a missing report or a line that can't be read stops the script with a non-zero exit code.
 
-After the figures the script runs the logic's own self-checking testbench and reset test on the routed netlist (``benches/logic.py --netlist``) and prints its results as ``gate_failures`` and ``gate_unknown_outputs``. That testbench is not in the tree yet, so the script exits with 1 after the flow's figures. Sign-off then reads no figure from the bench at all, and the flow's rows stay in the pending list until the gate-level run is joined.
+After the figures the script runs the logic's own self-checking testbench and reset test on the routed netlist (``benches/logic.py --netlist``, with the kit's Verilog cell models) and prints its results as ``gate_failures`` and ``gate_unknown_outputs``. The row logic_gate_level of ``signoff/shaper.toml`` holds the first to zero.
 
 Figures
 -------
@@ -106,7 +106,7 @@ The tie cell holds the D input of the reset synchroniser's first flop high.
 Last run
 --------
 
-These figures come from a run of ``benches/flow.py`` in the flow worktree at commit 1d9214c, on two cores. It took 1 min 3 s, of which 39 s were spent in the flow's tools.
+These figures come from ``signoff sim signoff/shaper.toml flow`` at commit 53f0412, on two cores. The whole bench took 1 min 2 s.
 
 .. list-table::
    :header-rows: 1
@@ -124,4 +124,4 @@ These figures come from a run of ``benches/flow.py`` in the flow worktree at com
      - 0.1118 ns
      - 0.1118 ns
 
-There were no violations (0 DRC errors, 0 antenna nets, 0 unrouted nets). The routed netlist holds 67 cells, of which 28 are flops and 14 are retiming flops. The worst setup path runs from a registered product term through a nor3 and an inverter into the retiming flop of unit 0. At the slow corner the N-side and balance outputs, which come from set flops (dfstp_1), keep 0.37 ns of their budget, against 0.84 ns for the P-side outputs from reset flops. The gate-level run was not made, because its testbench is missing.
+There were no violations (0 DRC errors, 0 antenna nets, 0 unrouted nets). The routed netlist holds 67 cells, of which 28 are flops and 14 are retiming flops. The worst setup path runs from a registered product term through a nor3 and an inverter into the retiming flop of unit 0. At the slow corner the N-side and balance outputs, which come from set flops (dfstp_1), keep 0.37 ns of their budget, against 0.84 ns for the P-side outputs from reset flops. On the routed netlist the testbench gave 0 failures and the reset test 0 unknown outputs.

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from shaper import model
 from shaper.encoder import symbol_units
 from shaper.prbs import prbs
-from shaper.stimulus import BIT_TIME, CLOCK_PERIOD, DATA_START, FIRST_SAMPLE
+from shaper.stimulus import BIT_TIME, CLOCK_PERIOD, DATA_START, FIRST_SAMPLE, steady_state
 from shaper.symbols import decode
 from shaper.waves import read_wrdata
 
@@ -59,8 +59,8 @@ def transistor_figures(path, bit_count):
     samples = model.SAMPLES_PER_SYMBOL * model.SYMBOLS_PER_BIT * PERIOD_BITS
     period = PERIOD_BITS * BIT_TIME
     start = DATA_START + LEAD_BITS * BIT_TIME
-    window = model.one_period(time, vectors["out"], start, period, DATA_START + BIT_TIME,
-                              DATA_START + bit_count * BIT_TIME, samples)
+    first, last = steady_state(bit_count, found["latency"])
+    window = model.one_period(time, vectors["out"], start, period, first, last, samples)
     sample_time = period / samples
     power = model.sidelobe_power(window, sample_time)
     reference = model.sidelobe_power(model.nrz(prbs(9), low, high), sample_time)

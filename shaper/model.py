@@ -96,9 +96,16 @@ def rail_deviation(units, parameters):
     """r(t) over one period from the measured rail current of each symbol."""
     current = np.concatenate([parameters.currents[(units[n - 1], units[n])]
                               for n in range(len(units))])
+    return periodic_response(current, SYMBOL_TIME / SAMPLES_PER_SYMBOL,
+                             parameters.rail_frequency, parameters.rail_response)
+
+
+def periodic_response(current, sample_time, known_frequency, known_response):
+    """IDFT[H(f) I(f)] for one period of a current, its mean left out."""
+    current = np.asarray(current, dtype=float)
     spectrum = np.fft.rfft(current - current.mean())
-    frequency = np.fft.rfftfreq(current.size, SYMBOL_TIME / SAMPLES_PER_SYMBOL)
-    response = interpolate_response(frequency, parameters.rail_frequency, parameters.rail_response)
+    frequency = np.fft.rfftfreq(current.size, sample_time)
+    response = interpolate_response(frequency, known_frequency, known_response)
     return np.fft.irfft(response * spectrum, current.size)
 
 

@@ -14,8 +14,8 @@ from .stimulus import CLOCK_PERIOD, DATA_START, FIRST_SAMPLE, data_pwl, data_sto
 from .symbols import decode
 from .waves import read_wrdata
 
-# every kind of symbol that 125 Mb/s data makes, twice or more
-TRANSITION_BITS = (0, 0, 1, 1, 0, 0, 1, 0, 1, 0, 1, 1, 0)
+# every kind of symbol that 125 Mb/s data makes, twice or more after the first bit
+TRANSITION_BITS = (0, 0, 1, 1, 0, 0, 1, 0)
 # symbols before this one are not used, the logic is still leaving reset
 FIRST_USED_SYMBOL = 4
 CELL_LIBRARY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -91,6 +91,14 @@ def block_deck(env, rail, pd_rail):
     return bench.write_deck(env, "block.sp", lines)
 
 
+def block_waveforms(path):
+    """The block run's vectors, with the rail current counted as drawn from the rails."""
+    time, waves = read_wrdata(path, ["out", "supplied", "clock", "flop_p", "flop_n"])
+    # ngspice counts a source's current as flowing into its positive node
+    waves["current"] = -waves["supplied"]
+    return time, waves
+
+
 def symbol_records(time, output, current, units, instants, first=FIRST_USED_SYMBOL):
     """Mean output and rail current of each kind of symbol, and each code's settled output.
 
@@ -129,10 +137,7 @@ def edge_slope(time, wave, threshold, start):
 def transition_run(env, rail, pd_rail, supply):
     """Output and rail current of every kind of symbol, and the edge slopes of the clock and a flop."""
     run_batch(block_deck(env, rail, pd_rail), env["dir"])
-    time, waves = read_wrdata(os.path.join(env["dir"], "block.txt"),
-                              ["out", "supplied", "clock", "flop_p", "flop_n"])
-    # ngspice counts a source's current into its positive node
-    waves["current"] = -waves["supplied"]
+    time, waves = block_waveforms(os.path.join(env["dir"], "block.txt"))
     units = symbol_units(TRANSITION_BITS)
     # The block's own swing slices its symbols, since the held levels may belong to a different circuit.
     running = waves["out"][time >= DATA_START]

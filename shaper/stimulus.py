@@ -33,3 +33,15 @@ def pwl_source(name, node, points):
 
 def data_stop(bit_count, tail_cycles=8):
     return DATA_START + bit_count * BIT_TIME + tail_cycles * CLOCK_PERIOD
+
+
+def steady_state(bit_count, latency_cycles):
+    """Span of a whole-circuit record that lies in the periodic steady state.
+
+    The output follows the data by the latency, and each symbol needs the bit
+    before its own in the register, so the span starts two bits into the data.
+    """
+    if bit_count < 3 or latency_cycles < 0:
+        raise ValueError("the record needs three bits or more and a latency of zero or more")
+    delay = latency_cycles * CLOCK_PERIOD
+    return DATA_START + 2 * BIT_TIME + delay, DATA_START + bit_count * BIT_TIME + delay

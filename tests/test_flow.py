@@ -71,6 +71,14 @@ def test_report_without_unrouted_count_fails():
         flow.parse_figures_report(text)
 
 
+def test_simulated_netlist_report_has_no_unrouted_count():
+    text = read_case("flow_figures.rpt").replace("unrouted 0\n", "")
+    slacks, _ = flow.parse_figures_report(text, unrouted_count=False)
+    assert flow.worst_slack(slacks, "max") == pytest.approx(-0.042)
+    with pytest.raises(ValueError, match="line"):
+        flow.parse_figures_report(read_case("flow_figures.rpt"), unrouted_count=False)
+
+
 def test_empty_report_fails():
     with pytest.raises(ValueError):
         flow.parse_figures_report("")

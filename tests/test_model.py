@@ -261,3 +261,76 @@ def test_printed_value_from_a_log(tmp_path):
     log.write_text("inoise_total = 1.5e-0x\n")
     with pytest.raises(ValueError):
         modelruns.printed(str(log), "inoise_total")
+
+
+def test_rail_response_of_a_one_pole_rail_to_a_square_current():
+    # 1 ohm with a 1 ns pole, 10 mA drawn for half of a 64 ns period
+    sample_time = 15.625e-12
+    samples = 4096
+    time = sample_time * np.arange(samples)
+    current = np.where(time < 32e-9, 0.010, 0.0)
+    frequency = np.logspace(5, 12, 701)
+    response = -1.0 / (1 + 1j * frequency * 2 * np.pi * 1e-9)
+    rail = model.periodic_response(current, sample_time, frequency, response)
+    # the rail falls after the current starts, by (1 - e^-1) of its 10 mV step in 1 ns
+    settled_high = rail[np.searchsorted(time, 31e-9)]
+    settled_low = rail[np.searchsorted(time, 63e-9)]
+    assert settled_high - settled_low == pytest.approx(-0.010, rel=1e-3)
+    at_one_tau = rail[np.searchsorted(time, 33e-9)] - settled_high
+    assert at_one_tau == pytest.approx(0.010 * (1 - np.exp(-1)), rel=2e-2)
+    # causal: nothing moves before the current does
+    assert abs(rail[np.searchsorted(time, 31.9e-9)] - settled_high) < 1e-5
+
+
+def test_jitter_moves_a_measured_edge_by_exactly_its_shift():
+    ideal = model.ideal_parameters()
+    parameters = flat_parameters(ideal.levels, shift_samples=40)
+    sample_time = model.SYMBOL_TIME / model.SAMPLES_PER_SYMBOL
+    later = model.symbol(parameters, 1, 3, shift=3 * sample_time)
+    earlier = model.symbol(parameters, 1, 3, shift=-3 * sample_time)
+    assert np.argmax(later > 0) == 43
+    assert np.argmax(earlier > 0) == 37
+
+
+def test_a_held_symbol_keeps_its_measured_residual_once():
+    ideal = model.ideal_parameters()
+    parameters = flat_parameters(ideal.levels)
+    parameters.responses[(6, 6)] = parameters.responses[(6, 6)] + 0.005
+    assert np.allclose(model.symbol(parameters, 6, 6), ideal.levels[6] + 0.005)
+
+
+def test_steady_state_span_follows_the_latency():
+    from shaper.stimulus import BIT_TIME, CLOCK_PERIOD, DATA_START, steady_state
+    first, last = steady_state(62, 2)
+    assert first == pytest.approx(DATA_START + 2 * BIT_TIME + 2 * CLOCK_PERIOD)
+    assert last == pytest.approx(DATA_START + 62 * BIT_TIME + 2 * CLOCK_PERIOD)
+    # a window that starts while the register still fills is refused
+    time = np.linspace(0, 600e-9, 6001)
+    with pytest.raises(ValueError):
+        model.one_period(time, np.sin(time), DATA_START + BIT_TIME, 248e-9, first, last, 1024)
+    model.one_period(time, np.sin(time), DATA_START + 15 * BIT_TIME, 248e-9, first, last, 1024)
+    with pytest.raises(ValueError):
+        steady_state(2, 2)
+
+
+def test_block_run_counts_rail_current_as_drawn(tmp_path):
+    path = tmp_path / "block.txt"
+    with open(path, "w") as handle:
+        for time in np.linspace(0, 1e-9, 11):
+            # a source that delivers 12 mA reads -12 mA in ngspice
+            handle.write(" ".join(f"{time:.6e} {value:.6e}" for value in (0.5, -0.012, 1.8, 0.0, 1.8)) + "\n")
+    time, waves = modelruns.block_waveforms(str(path))
+    assert np.allclose(waves["current"], 0.012)
+    path.write_text("0 0.5 0 -0.012 0 1.8\n")
+    with pytest.raises(ValueError):
+        modelruns.block_waveforms(str(path))
+
+
+def test_noise_runs_end_at_the_band_of_their_input_edge(tmp_path):
+    env = {"header": "header.spice", "netlist": "cells.spice", "dir": str(tmp_path)}
+    for stage, node in (("clock_buffer", "v(out)"), ("retiming_flop", "v(xstage.a_193_47#)"), ("predriver", "v(out)")):
+        text = open(modelruns.noise_deck(env, stage, 1.8, 1.2, 100e-12)).read()
+        assert f"noise {node} vin dec 20 1e+06 5.0000e+09" in text
+        assert "print inoise_total" in text
+    with pytest.raises(ValueError):
+        modelruns.noise_deck(env, "no_such_stage", 1.8, 1.2, 100e-12)
