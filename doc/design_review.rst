@@ -218,3 +218,43 @@ Before the array was drawn, its floorplan was read by a reviewer who had only th
      - extracted capacitance of outp and outn.
 
 The reviewer also checked, and found sound, the unit order (under 0.02% of span from a linear gradient, 0.068% from a 1% quadratic bow of sheet resistance), the strap resistances, the rails' IR drop and electromigration at 125 C. The drawn straps differ by at most 0.106 Ohm on vreg, 0.128 Ohm on vss and 0.164 Ohm on the outputs (printed by ``make layout``). The electromigration margin of the balance units' heads was thin in the first drawing and was widened (see the layout failure notes).
+
+Review of the model and the flow
+--------------------------------
+
+The spectrum model, its two benches, the logic's flow script and its Icarus benches were read by a reviewer who had no part in them and had only the specification and the plan besides the code and the run folders. The review ran one spectrum bench at tt (commit 53f0412), numpy rebuilds of the model from a recorded prbs5 run, mutations of the model's tests on copies, and OpenSTA on the routed and the simulated logic netlists. Figures below are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The whole-circuit benches simulate the logic from the project's own synthesis, which mapped b0 and b2 onto or3_1 and or2_0 cells that the flow keeps out. In OpenSTA at ss_n40C_1v60 with the 5% derate that netlist has -0.187 ns of setup slack, and the gate-level testbench cannot see it.
+     - costs margin
+     - The terms of b0 and b2 are registered in both polarities, so every retiming flop sees one NAND, NOR or AOI, and the reset release comes from two flops of half the load each (doc/failures/logic_simulated_netlist_timing.rst). The simulated netlist now keeps 0.049 ns of setup and 0.082 ns of hold slack.
+     - the flow bench times the simulated netlist on every run; rows logic_simulated_setup_slack and logic_simulated_hold_slack.
+   * - The two kinds of retiming flop skew the units. At tt the four clock-to-output delays alone take the ideal staircase from 25.02 to 24.16 dB, and the transistors at ss_cold read 22.99 dB. Nothing in the flow reports the skew.
+     - costs margin
+     - Not taken in this change. The side-lobe row keeps 7.8 dB of margin at its worst corner and the stretch row 2.8 dB, and the fix (one kind of flop with a strong output) changes the logic's reset structure. It stays recorded in doc/failures/retiming_flop_kinds.rst and under the README's weak points.
+     - the dac_block bench's skew figures (make blocks); prbs5's transistor_suppression_db at every corner.
+   * - The tt side-lobe figure first written down (24.10 dB) came from a run with the earlier jitter estimate of 13.4 ps.
+     - wrong record
+     - Figures in the documents come from the named CI run.
+     - the spectrum row at tt in CI.
+   * - Mutations of the model's rail and jitter terms (frequency axis 128 times too low, H(f) conjugated, the block current's sign flipped, jitter doubled, the noise band doubled, the held residual doubled) each passed every test, because each moves this design's figure by at most 0.05 dB.
+     - breaks the project's test rule
+     - Known-answer tests of a one-pole rail against a square current (step, time constant and causality), of a jittered edge moved by exactly its shift, of the held residual, of the block current's sign and of the noise band. The prbs5 bench also prints the correlation of the model's rail with the transistors' rail (rail_correlation).
+     - tests/test_model.py; rail_correlation in the prbs5 log.
+   * - The steady-state guard of the window counted from the data, not from the output. A window starting one bit into the data was admitted and read 6.07 dB of disagreement.
+     - latent
+     - The steady state starts two bits after the data plus the decoded latency (``steady_state`` in ``shaper/stimulus.py``), for prbs5 and for make spectrum-full.
+     - tests/test_model.py (a window in the register's fill is refused).
+   * - The prbs5 bench takes 9.6 to 10.8 minutes a corner, over the plan's 10 minutes for one run, and about 3 minutes of it repeat the spectrum bench's block runs.
+     - costs the CI time aim
+     - The model's block run uses 8 bits in place of 13 and still holds every kind of symbol twice.
+     - CI wall time in the README.
+
+The reviewer also worked these cases and found them sound: the prbs5 window anywhere from 2 to 31 bits into the data (24.137 to 24.150 dB at tt), the agreement at every corner (0.02 to 0.22 dB), averaging the symbols of one kind (a spread of 7.5 mV at most, 0.015 dB), memory longer than one symbol (0.11 to 0.45 mV rms), the model's rail against the transistors' (correlation 0.94, removing the rail term costs 0.025 dB), the planted pre-driver swap (12.35 dB at tt, caught by the side-lobe row), the logic's sixteen register states against the table, the hold false path from rst_n, and the routed netlist's slack at six Liberty views, all positive.

@@ -1,7 +1,7 @@
 Logic flow
 ==========
 
-shaper_logic is 28 flops and about 40 gates on sky130_fd_sc_hd, and it goes from RTL to a routed layout through the kit's stock OpenROAD-flow-scripts (platform sky130hd) without changes to the flow itself. One script, ``benches/flow.py``, runs the flow with our design config from ``flow/``, reads the flow's own reports and prints the figures that sign-off holds to the specification: the worst setup and hold slack over the slow and fast corners with a 5% derate, and the violations left after routing.
+shaper_logic is 34 flops and 22 gates on sky130_fd_sc_hd, and it goes from RTL to a routed layout through the kit's stock OpenROAD-flow-scripts (platform sky130hd) without changes to the flow itself. One script, ``benches/flow.py``, runs the flow with our design config from ``flow/``, reads the flow's own reports and prints the figures that sign-off holds to the specification: the worst setup and hold slack over the slow and fast corners with a 5% derate, and the violations left after routing.
 
 Running it
 ----------
@@ -103,10 +103,15 @@ Flow settings
 
 The tie cell holds the D input of the reset synchroniser's first flop high.
 
+The simulated netlist
+---------------------
+
+The whole-circuit benches do not simulate the routed netlist. They run ``build/logic/shaper_logic.v`` from our own Yosys script (``scripts/synth_logic.ys``), converted to SPICE on the kit's transistor netlists, with one clkbuf_16 as its clock tree. After the figures of the routed netlist the script therefore times that netlist too, in OpenSTA with the same SDC, corners and derate and an ideal clock (``flow/simulated_timing.tcl``), and prints ``simulated_setup_slack_ns`` and ``simulated_hold_slack_ns``. The rows logic_simulated_setup_slack and logic_simulated_hold_slack hold both at zero or more.
+
 Last run
 --------
 
-These figures come from ``signoff sim signoff/shaper.toml flow`` at commit 53f0412, on two cores. The whole bench took 1 min 2 s.
+These figures come from ``signoff sim signoff/shaper.toml flow`` at commit 6f8949f, on two cores, in 54 s.
 
 .. list-table::
    :header-rows: 1
@@ -115,13 +120,21 @@ These figures come from ``signoff sim signoff/shaper.toml flow`` at commit 53f04
      - Slow (ss_n40C_1v60)
      - Fast (ff_n40C_1v95)
      - Worst
-   * - setup slack
-     - 0.2007 ns
-     - 0.7184 ns
-     - 0.2006 ns
-   * - hold slack
-     - 0.2109 ns
-     - 0.1118 ns
-     - 0.1118 ns
+   * - setup slack, routed
+     - 0.1607 ns
+     - 0.7270 ns
+     - 0.1607 ns
+   * - hold slack, routed
+     - 0.1453 ns
+     - 0.0968 ns
+     - 0.0968 ns
+   * - setup slack, simulated netlist
+     - 0.0486 ns
+     - 0.6051 ns
+     - 0.0486 ns
+   * - hold slack, simulated netlist
+     - 0.0815 ns
+     - 0.1234 ns
+     - 0.0815 ns
 
-There were no violations (0 DRC errors, 0 antenna nets, 0 unrouted nets). The routed netlist holds 67 cells, of which 28 are flops and 14 are retiming flops. The worst setup path runs from a registered product term through a nor3 and an inverter into the retiming flop of unit 0. At the slow corner the N-side and balance outputs, which come from set flops (dfstp_1), keep 0.37 ns of their budget, against 0.84 ns for the P-side outputs from reset flops. On the routed netlist the testbench gave 0 failures and the reset test 0 unknown outputs.
+There were no violations (0 DRC errors, 0 antenna nets, 0 unrouted nets). The routed netlist holds 82 cells, of which 34 are flops and 14 are retiming flops. On the routed netlist the testbench gave 0 failures and the reset test 0 unknown outputs. The simulated netlist's worst setup path is the data input through an and2 into a term flop, with the input delay of 1.2 ns.
