@@ -33,11 +33,11 @@ Review of the plan
    * - Reset clears every retiming flop, so the rail falls to 12 uA of load and then steps by 12 mA at release.
      - breaks start-up and the first symbols
      - Reset to code 0 with the balance units on: P side cleared, N side and balance set.
-     - reset values in the logic; the logic's reset test in Icarus is not built yet and stands in signoff/pending.
+     - the logic's reset test in Icarus (logic_reset row), which checks the reset code and counts unknown outputs from reset through ten clocks after release.
    * - Setup slack at 500 MHz with two gate levels between flops is negative at ss_n40C_1v60.
      - misses the slack row
      - Product terms registered a symbol early, one gate between flops.
-     - function_corners row (prbs5 at every corner); the slack rows wait for the flow, listed in signoff/pending.
+     - function_corners row (prbs5 at every corner); the slack rows of the routed logic and of the simulated netlist (flow bench).
    * - A whole PRBS-9 period of the whole circuit takes 15 to 35 minutes.
      - misses the CI time aim
      - CI runs the first 128 bits from an operating point with en high and the logic in reset; the full period is a make target.
@@ -45,7 +45,7 @@ Review of the plan
    * - The pre-drivers' switching charge (7 to 10 pC a data transition) droops a 300 pF rail by 23 to 33 mV.
      - costs margin
      - Pre-drivers on their own rail vpd, fed from vreg through 4.8 ohm with its own MOS decap; at least 1 nF on vreg.
-     - function_typical and function_corners rows; the droop in the model is not built yet (signoff/pending).
+     - function_typical and function_corners rows; the model carries the droop through the rail's measured response and the block run's rail current (sidelobe and model_agreement rows).
 
 Second review of the plan
 -------------------------
@@ -137,11 +137,11 @@ The first cut (every block on transistors, met at the four corners on its schema
    * - Unit skew puts glitches of about 0.1 V on the mid level.
      - costs side-lobe suppression and model agreement
      - The dac_block bench now drives the pre-drivers from the logic's own retiming flops at the rail that the tester trim picks, and shows that the skew comes mostly from the two kinds of retiming flop (dfrtp_1 and dfstp_1, 136 to 415 ps apart at the pre-driver inputs). The pre-driver got lvt pull-ups and a cascoded input stage, which holds its own rise and fall within 35 to 155 ps. The skew stays at 62 to 509 ps, against the plan's 30 ps, until the logic uses one kind of retiming flop (doc/failures/retiming_flop_kinds.rst, predriver_corner_skew.rst).
-     - dac_block bench (skew_ps, flop_skew_ps, chain_skew_ps); prbs5's agreement figure once the model exists.
+     - dac_block bench (skew_ps, flop_skew_ps, chain_skew_ps). The model carries the measured move of each kind of symbol, glitches included, and the prbs5 bench's agreement_db holds it to the transistors: 0.018 to 0.200 dB over the corners in the CI run of commit d27863b (extracted array), against the row's 1.5 dB.
    * - A side-lobe window that is not one steady-state period misreads the transistors by up to 2.8 dB.
      - breaks the agreement row
-     - Waits for the model, which is not built yet.
-     - not run yet; the model_agreement row stands in signoff/pending.
+     - The prbs5 bench takes exactly one period (248 ns) from 15 bits into the data, and refuses a window that starts less than two bits plus the decoded latency into the data or ends after the data plus the latency.
+     - tests/test_model.py (one period of a known periodic signal, windows outside the steady state refused); model_agreement row at every corner.
    * - The start-up bench loaded the regulator with 100 Ohm and 20 pF.
      - start-up judged on a stand-in
      - The start-up bench instantiates shaper_analog at the reset code, with the unit inputs on the ramping supply.

@@ -93,7 +93,7 @@ Flow settings
      - the output budget moves to the tree first
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 25%, 0.5
-     - a die of 59 um square, 37% filled after repair
+     - a die of 65 um square (the DIEAREA of the routed DEF)
    * - PRE_*_TCL hooks
      - ``flow/tie_padding.tcl``
      - one free site on each side of the conb_1 tie cell at every legalisation, because conb_1 beside some cells breaks npc.2

@@ -33,7 +33,11 @@ BENCH_SOURCES = {
     "logic": "logic simulation",
     "flow": "routed logic",
 }
-FIGURE_SOURCES = {"prbs5.agreement_db": "model against " + ARRAY}
+FIGURE_SOURCES = {
+    "prbs5.agreement_db": "model against " + ARRAY,
+    "flow.simulated_setup_slack_ns": "static timing of the simulated logic",
+    "flow.simulated_hold_slack_ns": "static timing of the simulated logic",
+}
 
 # folders of the benches that run the tester's trim search
 TRIM_BENCHES = ("dc", "ripple", "prbs5")
@@ -82,9 +86,32 @@ PLOTS = {
     "layout": "datasheet_layout.png",
 }
 AGREEMENT = os.path.join("signoff", "shaper", "spec", "prbs5", "tt", "agreement.txt")
+LOGIC_DEF = os.path.join("flow", "results", "sky130hd", "shaper_logic", "base", "6_final.def")
 
 
 # configuration
+
+
+def logic_die(build):
+    """Width and height in um of the routed logic's die, or None when the build has no routed DEF."""
+    path = os.path.join(build, LOGIC_DEF)
+    if not os.path.isfile(path):
+        return None
+    units, area = None, None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:3] == ["UNITS", "DISTANCE", "MICRONS"]:
+                units = float(words[3])
+            elif words[:1] == ["DIEAREA"]:
+                numbers = [float(word) for word in words if word.lstrip("-").isdigit()]
+                if len(numbers) != 4:
+                    raise ValueError(f"{path}: cannot read '{line.strip()}'")
+                area = numbers
+            if units and area:
+                return (area[2] - area[0]) / units, (area[3] - area[1]) / units
+    raise ValueError(f"{path}: no DIEAREA or no distance units")
+
 
 def merge(base, extra):
     """Add the tables of `extra` onto `base`: lists add up, tables merge, scalars are replaced."""
@@ -417,7 +444,7 @@ def figure(name, caption, run):
     return f".. figure:: plots/{PLOTS[name]}\n\n   {caption} From the {run}.\n"
 
 
-def render(run, configs, values, codes, box, spectrum_ready):
+def render(run, configs, values, codes, box, spectrum_ready, die=None):
     shaper, crossings, array = (configs[name] for name in CONFIGS)
     out = []
     add = out.append
@@ -518,8 +545,12 @@ def render(run, configs, values, codes, box, spectrum_ready):
     add(heading("Layout", "-"))
     width, height = box
     add(f"The drawn output array measures {width:.1f} um by {height:.1f} um ({width * height:,.0f} um2), the "
-        "bounding box of its top cell in the GDS of this build. The bias, regulator, pre-drivers and logic are "
-        "not drawn yet, so the size of the whole macro is not known.\n")
+        "bounding box of its top cell in the GDS of this build.\n")
+    logic = (f"The logic, placed and routed by the stock OpenROAD flow, sits on a die of {die[0]:.1f} um by "
+             f"{die[1]:.1f} um (the DIEAREA of its routed DEF in this build)." if die
+             else "The logic was not routed in this build.")
+    add(logic + " The bias, regulator and pre-drivers are not drawn yet, so the size of the whole macro is "
+        "not known.\n")
     add(figure("layout", "The drawn output array, from the GDS of this build (drawn layout).", run))
     return "\n".join(out)
 
@@ -544,7 +575,7 @@ def main(argv=None):
 
     box = array_box(os.path.join(arguments.build, "layout", "dac_array.gds"))
     spectrum_ready = os.path.isfile(os.path.join(arguments.build, AGREEMENT))
-    text = render(arguments.run, configs, values, codes, box, spectrum_ready)
+    text = render(arguments.run, configs, values, codes, box, spectrum_ready, logic_die(arguments.build))
     with open(arguments.output, "w") as handle:
         handle.write(text)
     return 0

@@ -194,3 +194,14 @@ def test_missing_agreement_is_refused(tmp_path, capsys):
     assert status != 0
     assert "agreement.txt" in capsys.readouterr().err
     assert not stale.exists()
+
+
+def test_logic_die_from_a_routed_def(tmp_path):
+    folder = tmp_path / datasheet.LOGIC_DEF
+    folder.parent.mkdir(parents=True)
+    folder.write_text("VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 65075 40000 ) ;\n")
+    assert datasheet.logic_die(str(tmp_path)) == pytest.approx((65.075, 40.0))
+    folder.write_text("UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 65075 ) ;\n")
+    with pytest.raises(ValueError):
+        datasheet.logic_die(str(tmp_path))
+    assert datasheet.logic_die(str(tmp_path / "no_build")) is None
