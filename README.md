@@ -15,7 +15,9 @@ The levels come from a voltage-mode DAC with non-binary weights. Each side has s
 
 ## Results
 
-All figures below come from the CI run of commit 52c05d3 (`.ci/run` on a clean clone with an empty HOME, which calls `signoff run` on `signoff/crossings.toml`, `signoff/dac_array.toml` and `signoff/shaper.toml`). The bias, regulator and pre-drivers are simulated from their schematics. The output array is drawn (`layout/dac_array.py`), extracted with capacitance only, and its parallel fingers merged (`layout/merge_fingers.py`), and every bench that holds the array simulates that extracted netlist. The whole-circuit benches (prbs9, prbs5) run the synthesised logic on the kit's own transistor netlists of sky130_fd_sc_hd. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner. The model does not exist yet.
+All figures below come from the CI run of commit d27863b (`.ci/run` on a clean clone with an empty HOME, which calls `signoff run` on `signoff/crossings.toml`, `signoff/dac_array.toml` and `signoff/shaper.toml`). All three configurations ended in SIGNOFF PASS, and `signoff/pending` is empty. The bias, regulator and pre-drivers are simulated from their schematics. The output array is drawn (`layout/dac_array.py`), extracted with capacitance only, and its parallel fingers merged (`layout/merge_fingers.py`), and every bench that holds the array simulates that extracted netlist. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner.
+
+The whole-circuit benches (prbs9, prbs5) and the model's block runs simulate the logic netlist of the project's own synthesis (`scripts/synth_logic.ys`, written to `build/logic/shaper_logic.v` and converted to SPICE on the kit's transistor netlists of sky130_fd_sc_hd), behind one clkbuf_16. They do not simulate the netlist that the OpenROAD flow routes. That netlist is judged by the flow's own slack, and the simulated one is timed by the same flow bench in OpenSTA with the same SDC, corners and derate.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -30,11 +32,22 @@ All figures below come from the CI run of commit 52c05d3 (`.ci/run` on a clean c
 | Power, PRBS-9, first 128 bits | at most 50 mW | 25.9 mW | tt | extracted array |
 | Symbol errors, PRBS-9, first 128 bits | 0 | 0 | tt | extracted array |
 | Symbol errors, two periods of PRBS-5 | 0 | 0 | every corner | extracted array |
-| First side lobe against NRZ (model) | at least 15 dB (stretch 20 dB) | not measured | | model not built |
-| Model against extracted transistors | at most 1.5 dB | not measured | | model not built |
-| Logic bench, reset test, slack, routing | see the specification | not measured | | not built |
+| First side lobe against NRZ, PRBS-9 | at least 15 dB (stretch 20 dB) | 22.78 dB (24.16 dB at tt) | ss_cold | model, from block runs with the extracted array |
+| Model against transistors, first side-lobe power over one PRBS-5 period | at most 1.5 dB | 0.20 dB | ss_cold | model against extracted array |
+| Logic testbench failures (RTL, Icarus) | 0 | 0 | | logic simulation |
+| Unknown outputs and wrong reset-code bits from reset to ten clocks after release | 0 | 0 | | logic simulation |
+| Setup slack, routed logic, ss_n40C_1v60 and ff_n40C_1v95, 5% derate | at least 0 | 0.161 ns | ss_n40C_1v60 | routed logic (OpenROAD flow) |
+| Hold slack, routed logic, same corners | at least 0 | 0.097 ns | ff_n40C_1v95 | routed logic |
+| Routing DRC, antenna and unrouted nets | 0 | 0 | | routed logic |
+| Logic testbench failures on the routed netlist (project's row) | 0 | 0 | | routed logic in Icarus with the kit's cell models |
+| Retiming flops in the routed netlist (project's row) | exactly 14 | 14 | | routed logic |
+| Setup and hold slack of the simulated netlist (project's rows) | at least 0 | 0.049 ns and 0.082 ns | ss_n40C_1v60 | static timing of the simulated logic, ideal clock |
 
 The stability bench also reports the loop gain at every -180 degree crossing of both loop breaks. No crossing lies above unity gain, and the least gain margin is 10.1 dB (ss_cold, 14 mA, code 0, gate break). The tester procedure picked trim codes 16 to 17 at tt, 24 to 26 at ss_cold and ss_hot, and 7 to 8 at ff_hot.
+
+The model (`shaper/model.py`, described in `doc/model.rst`) builds the staircase from this corner's held levels, the measured output of each kind of level move (edges, unit skew and the glitches at mid level), the rail's measured response to the drawn current and a clock jitter estimate from `.noise`. At each corner the spectrum and prbs5 benches make their own block runs for it. The model's PRBS-9 suppression is 24.16, 22.78, 23.25 and 24.79 dB at tt, ss_cold, ss_hot and ff_hot, against 25.02 dB for the ideal staircase. On PRBS-5 the transistors read 24.24, 22.99, 23.28 and 24.93 dB, within 0.02 to 0.20 dB of the model. The jitter estimate is 0.11 to 1.31 ps rms (an estimate, because ngspice has no periodic noise analysis).
+
+The logic's flow is described in `doc/logic_flow.rst`. `benches/flow.py` runs the stock OpenROAD flow on `shaper_logic` at a 2.0 ns clock with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty and a 5% derate, on a die of 65 um square. The self-checking testbench (`benches/logic/shaper_logic_tb.sv`) runs a whole PRBS-9 period and then data at the clock rate, reaches all 16 register states and compares all 14 outputs every clock with a table of the shaping table's levels.
 
 ### Crossings
 
@@ -51,27 +64,38 @@ The same CI run holds the specification's rows at the crossings of its ranges th
 
 ### The drawn array
 
-`signoff/dac_array.toml` holds the array alone at tt, ss_cold and ff_hot. In the same CI run it has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of the merged netlist against `cells/dac_array.spice`, and a level error of at most 0.043% of span at held codes (ss_cold, extracted), against the project's limit of 1%. The row is 326.4 um by 58.4 um (19,073 um2), with the units interleaved as in `doc/dac_array_floorplan.rst`. The strap resistances that `make layout` prints differ by at most 0.106 Ohm to vreg, 0.128 Ohm to vss and 0.164 Ohm to the outputs.
+`signoff/dac_array.toml` holds the array alone at tt, ss_cold and ff_hot. In the same CI run it has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of the merged netlist against `cells/dac_array.spice`, and a level error of at most 0.043% of span at held codes (ss_cold, extracted), against the project's limit of 1%. The row is 326.6 um by 58.4 um (19,073 um2, the bounding box of its top cell), with the units interleaved as in `doc/dac_array_floorplan.rst`. The strap resistances that `make layout` prints differ by at most 0.106 Ohm to vreg, 0.128 Ohm to vss and 0.164 Ohm to the outputs.
 
 ![layout of the output array](doc/plots/dac_array_layout.png)
 
 ### Planted faults
 
-Two faults are planted by CI in copies of the project, each a patch under `tests/faults/`. The compensation capacitor returned to the first stage's output instead of the mirror diode (`[[fault]]` beside the stability bench in `signoff/shaper.toml`) is caught by the phase-margin row, and one unit of the N side landed on the outp bus (`signoff/dac_array.toml`) is caught by LVS. Both were printed as caught in the CI run above. The fault that must move a figure of the model and the logic's fault wait for those parts and stand in `signoff/pending`.
+Four faults are planted by CI in copies of the project, each a patch under `tests/faults/`, and all four were caught in the CI run above:
 
-The plots below come from `make main` on commit 25a8a13, on the first-cut circuits with the schematic array: the staircase of the whole circuit at tt, and its spectrum over the 128 bits against NRZ of the same swing (a plain FFT of one run, not the model's side-lobe figure). They have not been made again on the present circuits.
+| Fault | Caught by |
+|---|---|
+| The regulator's compensation capacitor returned to the first stage's output instead of the mirror diode | phase-margin row |
+| Two pre-driver inputs of different legs swapped in `shaper_analog` (units p2 and n3), which spaces the five levels evenly | side-lobe row of the model (12.3 dB at tt in a copy tried by hand at commit 53f0412) |
+| One N unit of the drawn array landed on the outp bus | LVS of `signoff/dac_array.toml` |
+| The complement of one encoder product term registered from the wrong register bit | logic testbench |
 
-![staircase](doc/plots/staircase_tt.png)
+### Plots
 
-![spectrum](doc/plots/spectrum_tt.png)
+The plots come from the same CI run, through `make datasheet`: the staircase of the whole circuit at tt, and the spectrum over one steady-state period of PRBS-5 at tt of the transistors and of the model against NRZ of the same swing. The datasheet (`doc/datasheet.rst`) holds these and the others.
 
-`.ci/run` took 35 min 11 s (2111 s) on 8 cores with an empty HOME, set-up, logic synthesis and the array's drawing and extraction included, which is over the aim of 30 minutes. The longest single simulation is the PRBS-9 run of the whole circuit at tt, 16 min 40 s in one thread in that run (13 min 19 s in an earlier CI run of the same circuits on commit b997ce5), over the plan's budget of 10 minutes. It started only after the 240 mismatch runs of the dc and ripple benches, 17 minutes into the sign-off of `signoff/shaper.toml`, so it sets the end of the run.
+![staircase](doc/plots/datasheet_staircase.png)
+
+![spectrum](doc/plots/datasheet_spectrum.png)
+
+`.ci/run` took 32 min 14 s (1934 s) on 8 cores with an empty HOME, set-up, logic synthesis, the flow and the array's drawing and extraction included, which is over the aim of 30 minutes. A whole-circuit PRBS-9 run of `make prbs9-full` ran on one of the eight cores at the same time. The sign-off of `signoff/shaper.toml` took 1588 s for its rows and 262 s for its three faults.
 
 ## Known weak points
 
 Every row above that is measured is met. These budgets of the plan are not, or only just:
 
-- The units switch up to 509 ps apart (ss_cold_low_passives) and 164 ps at tt, against the plan's 30 ps. The dac_block bench, which now drives the pre-drivers from the logic's own retiming flops at the trimmed rail, shows that most of it comes from the two kinds of retiming flop (dfrtp_1 on the P side, dfstp_1 on the N side and balance units), whose outputs are 136 to 415 ps apart. With one kind of flop in a copy of the bench the skew falls to 27 to 54 ps at the locked corners. Over one steady-state period of PRBS-5 at ss_cold the whole circuit gives 23.1 dB of side-lobe suppression against 25.0 dB for the ideal staircase (a one-off reading of one prbs5 waveform on the schematic, made before the regulator's rework). The logic's retiming flops are the fix, and they have not been changed yet (`doc/failures/retiming_flop_kinds.rst`).
+- The units switch up to 509 ps apart (ss_cold_low_passives) and 164 ps at tt, against the plan's 30 ps (`make blocks` and `make crossings`, run before the logic's terms were registered in both polarities; the retiming flops and pre-drivers are the same cells now). Most of it comes from the two kinds of retiming flop (dfrtp_1 on the P side, dfstp_1 on the N side and balance units), whose outputs are 136 to 415 ps apart. With one kind of flop in a copy of the dac_block bench the skew falls to 27 to 54 ps at the locked corners. In the CI run the skew costs 0.8 dB of side-lobe suppression at tt and 2.2 dB at ss_cold against the ideal staircase's 25.02 dB (model), and the transistors read 22.99 dB at ss_cold on PRBS-5. The rows hold with 7.8 dB to spare (2.8 dB for the stretch). The fix in the logic is not done (`doc/failures/retiming_flop_kinds.rst`), because it changes the reset structure that the reset test holds.
+- The prbs5 bench takes about 10 minutes a corner, at the plan's limit of 10 minutes for one run, of which about 2 minutes are the model's block runs.
+- The whole-circuit benches simulate the logic of the project's own synthesis, not the routed netlist. Its slack in OpenSTA with an ideal clock is 0.049 ns (setup, the data input through an and2) at ss_n40C_1v60, against 0.161 ns for the routed netlist and the plan's 0.3 ns.
 - The pre-driver with lvt pull-ups draws 7.7 to 12.3 pC a full-scale transition against 7.2 to 10.4 pC for the first cut, and its unit delay is 0.63 to 1.13 ns.
 - At ss_cold_low_passives the units' pull-ups are weak (49 Ohm against 22 Ohm down on a 1.136 V rail), so the level error after trim is 0.48% of span there against at most 0.13% at the locked corners.
 - Settling after enable is 1.61 us at ss_cold, code 31, against the plan's 1.5 us. A larger start-up current brought it to 1.52 us but let the rail fall by 3.2 mV at ff_hot_high_passives.
@@ -89,11 +113,13 @@ The two commands below do all the set-up on a fresh machine (pip packages, and `
 | `make main` | Builds everything and runs the whole circuit at tt on the first 128 bits of PRBS-9. It prints the run's figures and writes `build/staircase.png` and `build/spectrum.png`. |
 | `make test` | Builds everything, runs the pytest tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI (`.ci/run`) runs exactly this. |
 
-The project needs `signoff`, the sign-off command of this design environment, on the PATH, together with ngspice 45, Yosys, Magic, Netgen, KLayout's Python module and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and this is the state of the design today.
+The project needs `signoff`, the sign-off command of this design environment, on the PATH, together with ngspice 45, Yosys, Magic, Netgen, Icarus Verilog, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that everything that failed is listed in `signoff/pending`. The CI run above ended in SIGNOFF PASS for every configuration, with an empty pending list.
 
-Other targets: `make layout` draws the array into `build/layout/dac_array.gds`, prints its strap resistances and writes the merged extracted netlist; `make blocks` runs the block benches (dac_block and logic_tt) at the four corners; `make crossings` runs them and the regulator's benches at the crossings; `make prbs9-full` runs a whole PRBS-9 period (511 bits) of the whole circuit at tt, which takes too long for CI. Its one run so far, on the first-cut circuits with the schematic array, took 55 minutes in one thread and gave 0 symbol errors over the 511 bits and 24.4 mW (schematic). It has not been run on the present circuits.
+Other targets: `make layout` draws the array into `build/layout/dac_array.gds`, prints its strap resistances and writes the merged extracted netlist; `make flow` runs the logic's OpenROAD flow by itself; `make blocks` runs the block benches (dac_block and logic_tt) at the four corners; `make crossings` runs them and the regulator's benches at the crossings.
 
-`make datasheet` writes `doc/datasheet.rst` and its plots from the sign-off values in `build/`, after a whole `make test`. `RUN` names the run in the document and on every plot, for example `make datasheet RUN="CI run of commit 52c05d3"`. It fails when an input of a plot is missing, which is the case for the spectrum plot until the prbs5 bench writes the model's waveform.
+`make prbs9-full` runs a whole PRBS-9 period of the whole circuit at tt, with 64 bits more so that one whole period lies in the periodic steady state (575 bits), which takes too long for CI. `make spectrum-full` then runs the spectrum bench at the four corners and compares the model at tt with one steady-state period of that run. Their runs at commits 6f8949f and ee1d2e8, which hold the same circuits, logic and benches as the CI run, gave these figures. The whole circuit ran 62 minutes in one thread (partly beside the CI run) and decoded all 575 bits without error at code 16, with 25.8 mW (extracted array). Over one steady-state period from bit 32 its first side lobe lies 24.20 dB below NRZ of its own swing (1.201 V pp), and the model at tt gives 24.16 dB, 0.04 dB apart. The model's figures at the four corners were those of the CI run to the printed digit (24.16, 22.78, 23.25 and 24.79 dB). No failure was seen in either target.
+
+`make datasheet` writes `doc/datasheet.rst` and its plots from the sign-off values in `build/`, after a whole `make test`. `RUN` names the run in the document and on every plot, for example `make datasheet RUN="CI run of commit d27863b"`. It fails when an input of a plot is missing.
 
 ## Layout of the repository
 
@@ -101,10 +127,11 @@ Other targets: `make layout` draws the array into `build/layout/dac_array.gds`, 
 |---|---|
 | `cells/` | One SPICE subcircuit a block (bias, ldo, predriver, dac_array) and the level files shaper_analog and shaper |
 | `layout/` | The klayout.db script of the output array, its strap resistances and the merge of the extracted fingers |
+| `flow/` | The OpenROAD-flow-scripts design config, SDC and hooks of the logic, and the timing script of the simulated netlist |
 | `rtl/` | shaper_logic in SystemVerilog |
-| `benches/` | ngspice decks and the command benches in Python |
-| `shaper/` | Python measurement code: tester trim search, ngspice session, symbol decoding, level error, ripple, loop gain, settling |
-| `scripts/` | Logic synthesis and SPICE conversion, stimulus generator, plots |
+| `benches/` | ngspice decks, the command benches in Python, and the logic's SystemVerilog testbenches under `benches/logic/` |
+| `shaper/` | Python measurement code (tester trim search, ngspice session, symbol decoding, level error, ripple, loop gain, settling) and the spectrum model with its block runs |
+| `scripts/` | Logic synthesis and SPICE conversion, stimulus generator, plots, the datasheet's generator and the comparison of make spectrum-full |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, the array's floorplan, the crossings, notes on design failures and the generated datasheet |
+| `doc/` | Design review table, the model, the logic flow, the array's floorplan, the crossings, notes on design failures and the generated datasheet |
 | `tests/` | pytest tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
