@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """spectrum bench: tester trim, the model's block runs at this corner, then the model on PRBS-9."""
 
+import math
 import os
 import sys
 
@@ -30,7 +31,7 @@ def main():
     print(f"sidelobe_power_uv2 = {1e12 * shaped:.6g}")
     print(f"nrz_sidelobe_power_uv2 = {1e12 * reference:.6g}")
     print(f"ideal_suppression_db = {model.suppression_db(bits, model.ideal_parameters()):.3f}")
-    print(f"suppression_db = {model.suppression_db(bits, parameters):.3f}")
+    print(f"suppression_db = {10 * math.log10(reference / shaped):.3f}")
 
 
 if __name__ == "__main__":

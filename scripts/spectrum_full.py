@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
@@ -11,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from shaper import model
+from shaper.modelruns import printed
 from shaper.encoder import symbol_units
 from shaper.prbs import prbs
 from shaper.stimulus import BIT_TIME, CLOCK_PERIOD, DATA_START, FIRST_SAMPLE, steady_state
@@ -20,23 +20,10 @@ from shaper.waves import read_wrdata
 PERIOD_BITS = 511
 # the window starts after this many bits, once the register and the rail are in steady state
 LEAD_BITS = 32
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def printed_figures(log_path):
-    figures = {}
-    with open(log_path) as handle:
-        for line in handle:
-            match = FIGURE.match(line.strip())
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise ValueError(f"{log_path}: unreadable line '{line.strip()}'") from None
-    for name in ("suppression_db", "sidelobe_power_uv2"):
-        if name not in figures:
-            raise ValueError(f"{log_path}: no {name}")
-    return figures
+    return {name: printed(log_path, name) for name in ("suppression_db", "sidelobe_power_uv2")}
 
 
 def transistor_figures(path, bit_count):
