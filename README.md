@@ -15,7 +15,7 @@ The levels come from a voltage-mode DAC with non-binary weights. Each side has s
 
 ## Results
 
-All figures below come from the CI run of commit d27863b (`.ci/run` on a clean clone with an empty HOME, which calls `signoff run` on `signoff/crossings.toml`, `signoff/dac_array.toml` and `signoff/shaper.toml`). All three configurations ended in SIGNOFF PASS, and `signoff/pending` is empty. The bias, regulator and pre-drivers are simulated from their schematics. The output array is drawn (`layout/dac_array.py`), extracted with capacitance only, and its parallel fingers merged (`layout/merge_fingers.py`), and every bench that holds the array simulates that extracted netlist. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner.
+All figures below come from the CI run of commit d27863b (`.ci/run` on a clean clone with an empty HOME, which calls `signoff run` on `signoff/crossings.toml`, `signoff/dac_array.toml` and `signoff/shaper.toml`). All three configurations ended in SIGNOFF PASS, and `signoff/pending` is empty. A second CI run on commit 762ebec, after changes to the datasheet's generator and the make spectrum-full script only, gave every value of `spec/values.csv` again unchanged and also ended in SIGNOFF PASS for every configuration. The bias, regulator and pre-drivers are simulated from their schematics. The output array is drawn (`layout/dac_array.py`), extracted with capacitance only, and its parallel fingers merged (`layout/merge_fingers.py`), and every bench that holds the array simulates that extracted netlist. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner.
 
 The whole-circuit benches (prbs9, prbs5) and the model's block runs simulate the logic netlist of the project's own synthesis (`scripts/synth_logic.ys`, written to `build/logic/shaper_logic.v` and converted to SPICE on the kit's transistor netlists of sky130_fd_sc_hd), behind one clkbuf_16. They do not simulate the netlist that the OpenROAD flow routes. That netlist is judged by the flow's own slack, and the simulated one is timed by the same flow bench in OpenSTA with the same SDC, corners and derate.
 
@@ -87,7 +87,7 @@ The plots come from the same CI run, through `make datasheet`: the staircase of 
 
 ![spectrum](doc/plots/datasheet_spectrum.png)
 
-`.ci/run` took 32 min 14 s (1934 s) on 8 cores with an empty HOME, set-up, logic synthesis, the flow and the array's drawing and extraction included, which is over the aim of 30 minutes. A whole-circuit PRBS-9 run of `make prbs9-full` ran on one of the eight cores at the same time. The sign-off of `signoff/shaper.toml` took 1588 s for its rows and 262 s for its three faults.
+`.ci/run` took 30 min 17 s (1817 s) on 8 cores with an empty HOME in the run of commit 762ebec, set-up, logic synthesis, the flow and the array's drawing and extraction included, just over the aim of 30 minutes. The sign-off of `signoff/shaper.toml` took 1480 s for its rows and 264 s for its three faults. The run of commit d27863b took 32 min 14 s (1934 s), with a `make prbs9-full` run on one of the eight cores beside it.
 
 ## Known weak points
 
