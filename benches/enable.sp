@@ -54,11 +54,11 @@ cline_n outn 0 1p
 vexpected expected 0 {0.6*2*(1 + 0.0075*(trim - 16))}
 
 .control
-save vdd vreg en expected @m.xana.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+save vdd vreg en expected @m.xana.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n 6.5u 0 5n
 let last = length(vreg) - 1
 let rail_error_pct = 100 * abs(vreg[last] - expected[last]) / expected[last]
-let vdsat = @m.xana.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsat = @m.xana.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 let pass_margin_mv = 1000 * (vdd[last] - vreg[last] - abs(vdsat[last]))
 let vdd_final = vdd[last]
 print rail_error_pct pass_margin_mv

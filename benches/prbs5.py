@@ -51,9 +51,9 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-save v(outp) v(outn) v(vreg) v(vdd) i(vsupply) @m.xdut.xanalog.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+save v(outp) v(outn) v(vreg) v(vdd) i(vsupply) @m.xdut.xanalog.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 tran 50p {data_stop(len(bits)):.4e} 0 100p
-wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(vdd) @m.xdut.xanalog.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(vdd) @m.xdut.xanalog.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end
 """

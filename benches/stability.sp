@@ -23,6 +23,7 @@ rt3 t3_src trim3 1k
 rt4 t4_src trim4 1k
 
 * blocks
+.include cells/ldo.spice
 xbias vdd 0 en ibias1 ibias2 bias
 xldo vdd 0 en vref trim0 trim1 trim2 trim3 trim4 ibias1 ibias2 fb_tap fb_amp gate_drv gate vreg vpd ldo
 
@@ -40,10 +41,10 @@ iload vreg 0 dc {iload}
 cload vreg 0 20p
 
 .control
-save vdd vreg expected gate gate_drv fb_tap fb_amp i(vprobe_gate) i(vprobe_fb) @m.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+save vdd vreg expected gate gate_drv fb_tap fb_amp i(vprobe_gate) i(vprobe_fb) @m.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 op
 let rail_error_pct = 100 * abs(v(vreg) - v(expected)) / v(expected)
-let pass_margin_mv = 1000 * (v(vdd) - v(vreg) - abs(@m.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]))
+let pass_margin_mv = 1000 * (v(vdd) - v(vreg) - abs(@m.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]))
 print rail_error_pct pass_margin_mv
 print rail_error_pct pass_margin_mv > op.txt
 set wr_singlescale

@@ -40,10 +40,10 @@ cline_p outp 0 1p
 cline_n outn 0 1p
 
 .control
-save vdd vreg @m.xana.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+save vdd vreg @m.xana.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 130u 0 50n
 let last = length(vreg) - 1
-let vdsat = @m.xana.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsat = @m.xana.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]
 let pass_margin_mv = 1000 * (vdd[last] - vreg[last] - abs(vdsat[last]))
 let rail_error_pct = 100 * abs(vreg[last] - 1.2) / 1.2
 let vreg_error_pct = rail_error_pct

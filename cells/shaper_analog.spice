@@ -1,5 +1,7 @@
 * shaper_analog: bias, rail regulator, fourteen pre-drivers and the output array
 
+.include cells/ldo.spice
+
 .subckt shaper_analog vdd vss en vref trim0 trim1 trim2 trim3 trim4
 + p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 bal0 bal1 outp outn vreg
 

@@ -3,36 +3,14 @@
 Run with $PYTHON_EXE, which has the klayout module. Sizes are in um.
 """
 
-import math
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from shapes import Canvas  # noqa: E402
 from straps import read_lef, strap_ohms  # noqa: E402
-
-GRID = 0.005
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
-    "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20),
-    # pin purposes, in the order the ports are written
-    "met4.pin": (71, 16), "met2.pin": (69, 16), "met5.pin": (72, 16),
-}
-
-# cut, its size and space, the margin its metals need, and the metals below and above
-CUT_RULES = {
-    "mcon": (0.17, 0.19, 0.06, "li1", "met1"),
-    "via": (0.15, 0.17, 0.085, "met1", "met2"),
-    "via2": (0.2, 0.2, 0.085, "met2", "met3"),
-    "via3": (0.2, 0.2, 0.09, "met3", "met4"),
-    "via4": (0.8, 0.8, 0.31, "met4", "met5"),
-}
-METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
 
 # devices
 GATE = 0.15
@@ -95,80 +73,9 @@ WIRING = {
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("dac_array")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def floor_grid(value):
-    return math.floor(value / GRID + 1e-6) * GRID
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(index[name]).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-
-def cuts(name, x1, y1, x2, y2, margin=None):
-    """Fill a box with a centred array of cuts; returns the count."""
-    size, space, default, _, _ = CUT_RULES[name]
-    margin = default if margin is None else margin
-    x1, y1, x2, y2 = snap(x1 + margin), snap(y1 + margin), snap(x2 - margin), snap(y2 - margin)
-    pitch = size + space
-    nx = int((x2 - x1 + space) / pitch + 1e-6)
-    ny = int((y2 - y1 + space) / pitch + 1e-6)
-    if nx < 1 or ny < 1:
-        raise ValueError(f"no room for {name} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
-    ox = x1 + floor_grid((x2 - x1 - nx * pitch + space) / 2)
-    oy = y1 + floor_grid((y2 - y1 - ny * pitch + space) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            rect(name, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
-    return nx * ny
-
-
-def stack(x1, y1, x2, y2, low, high):
-    """Metal pads from low to high over one box, joined by cut arrays."""
-    counts = {}
-    for level in range(METALS.index(low), METALS.index(high) + 1):
-        rect(METALS[level], x1, y1, x2, y2)
-    for name, (_, _, _, below, above) in CUT_RULES.items():
-        if METALS.index(low) <= METALS.index(below) and METALS.index(above) <= METALS.index(high):
-            counts[name] = cuts(name, x1, y1, x2, y2)
-    return counts
-
-
-def cut_column(name, xc, y1, y2, size):
-    """Cuts of one size along a vertical line, centred in y1..y2; returns their extent."""
-    space = CUT_RULES[name][1] if name != "licon" else 0.17
-    y1, y2 = snap(y1), snap(y2)
-    n = int((y2 - y1 + space) / (size + space) + 1e-6)
-    oy = y1 + floor_grid((y2 - y1 - n * (size + space) + space) / 2)
-    for j in range(n):
-        y = oy + j * (size + space)
-        rect(name, xc - size / 2, y, xc + size / 2, y + size)
-    return snap(oy), snap(oy + n * (size + space) - space)
-
-
-def cut_row(name, yc, x1, x2, size, space):
-    x1, x2 = snap(x1), snap(x2)
-    n = int((x2 - x1 + space) / (size + space) + 1e-6)
-    ox = x1 + floor_grid((x2 - x1 - n * (size + space) + space) / 2)
-    for i in range(n):
-        x = ox + i * (size + space)
-        rect(name, x, yc - size / 2, x + size, yc + size / 2)
-    return snap(ox), snap(ox + n * (size + space) - space)
-
-
-def gate_contact(xc, yc):
-    """Poly pad on the gate bar, up to a met1 pad under the gate track."""
-    rect("poly", xc - 0.3, yc - 0.3, xc + 0.3, yc + 0.3)
-    rect("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
-    rect("npc", xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
-    rect("li1", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
-    rect("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
-    rect("met1", xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
+canvas = Canvas(layout, top)
+rect, cuts, stack = canvas.rect, canvas.cuts, canvas.stack
+cut_column, cut_row, gate_contact, tap_strip = canvas.cut_column, canvas.cut_row, canvas.gate_contact, canvas.tap_strip
 
 
 def mosfet(kind, x0, y0, fingers, width, source_bus, drain_bus, gate_x):
@@ -201,16 +108,6 @@ def mosfet(kind, x0, y0, fingers, width, source_bus, drain_bus, gate_x):
         else:
             rect("met1", xc - 0.115, low - 0.06, xc + 0.115, bus[0] + 0.01)
     return x0 + length
-
-
-def tap_strip(kind, x1, x2, y1, y2):
-    """Contacted tap; the met1 bus above it takes the mcons."""
-    rect("tap", x1, y1, x2, y2)
-    rect("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    yc = (y1 + y2) / 2
-    low, high = cut_row("licon", yc, x1 + 0.12, x2 - 0.12, 0.17, 0.17)
-    rect("li1", low - 0.08, yc - 0.165, high + 0.08, yc + 0.165)
-    cut_row("mcon", yc, low, high, 0.17, 0.19)
 
 
 def segment(x, y):
@@ -374,7 +271,7 @@ def main():
             half = 0.4 if layer == "met2.pin" else 1.0
             if layer != "met2.pin":
                 rect(layer, x - half, y - half, x + half, y + half)
-            top.shapes(index[layer]).insert(db.DText(port, db.DTrans(snap(x), snap(y))))
+            canvas.label(layer, port, x, y)
 
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     layout.write(out_path)

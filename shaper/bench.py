@@ -114,7 +114,7 @@ def run_conditions(session, env):
     session.set_params(vsup=float(env["vdd"]))
 
 
-PASS_VDSAT = "@m.xdut.xldo.xpass.msky130_fd_pr__pfet_01v8[vdsat]"
+PASS_VDSAT = "@m.xdut.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]"
 
 
 def rail_guard(session, code, label=""):

@@ -1,0 +1,93 @@
+* two-stage error amplifier of the rail regulator
+.subckt ldo_amp vdd vss en vref ibias1 ibias2 fb_amp gate_drv vreg
+
+* enable buffers
+xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xen_buf_n en_on en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_buf_p en_on en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias mirrors
+xbias1_d ibias1 ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 30 uA tail, 3:1, so the pair's gm and slew keep up with the 9.1 pF Cc
+* still about 0.3 V of vsd at ss cold
+xtail tail ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xbias2_d ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* 20 uA tops of the folded legs, L 4 so that o1 sees about 10 Mohm
+* Their mismatch goes straight to the input, 0.3 mV sigma each at this area.
+xboost_d md ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+xboost_o o1 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+* cascode bias, 0.84 V at ss cold to 0.99 V at ff hot, keeps 0.15 V or more on the mirror
+* The ibias2 line carries the large gates of the folded legs and settles last after enable,
+* so the cascodes take their bias from the faster ibias1 line.
+xcas_p vcas ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas_n vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* first stage, folded into a cascoded nmos mirror
+* The pair drains sit on the cascode sources nd and no, which stay within a few mV of each
+* other, so the rail no longer moves with o1 over load and corner.
+* lvt pair, because a standard-vt pair leaves the tail in triode at ss cold
+* 240 um2 each, about 0.7 mV sigma of vt, the largest offset term left
+xin_ref nd vref tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xin_fb no fb_amp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+* 35 uA per side, L 4 for matching, kept small because md carries their gates
+xload_d nd md vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xload_o no md vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* short cascodes, so the poles at nd and no stay near 100 MHz
+xcasc_d md vcas nd vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcasc_o o1 vcas no vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* compensation
+* Cc returns to md, never to o1, because the path from o1 to vreg is non-inverting.
+* 9.1 pF, outer crossover 1.1 to 2.4 MHz at 4 mA
+xcc vreg md sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
+* 2.5k and 16.7 pF from o1 to vss, zero near 3.8 MHz
+* The 2.5k sets the gain of the inner loop through Cc, which crosses over at 12 to 16 MHz
+* at 14 mA. The resistor sits on the o1 side, so that the start-up current into c1z leaves no
+* step on o1 when it stops.
+xc1_r o1 c1z vss sky130_fd_pr__res_high_po w=0.69 l=4.2
+xc1 c1z vss sky130_fd_pr__cap_mim_m3_1 w=91.3 l=91.3
+
+* start-up aid
+* While the rail is below about 0.6 V and the second stage does not yet conduct, 80 uA
+* charges c1z and 40 uA charges md through Cc, so the folded legs are biased before the
+* rail moves. The aid stops when o1 turns the second stage on, before the pass gate has
+* fallen, and the rail then rises at the slew that Cc sets without falling back.
+xlow_p low_rail vreg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlow_n low_rail vreg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drive_off falls when a 1/100 copy of xdrive sinks its 0.5 uA, at about 50 uA in xdrive
+xdsense_p drive_off ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdsense_n drive_off o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rail_ok is low only while low_rail and drive_off are both high
+xok_p rail_ok low_rail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_p2 rail_ok drive_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_n rail_ok low_rail ok_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xok_n2 ok_mid drive_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick kick ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+* W 8, because at 4 um the switch, not xkick, set the charge current at ss cold
+* L 1, because a minimum switch leaks 0.1 uA at ff hot, 0.4 mV of offset
+xkick_sw c1z rail_ok kick vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 40 uA, so that md is up before c1z reaches the second stage's threshold
+xkick_md kick_md ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+xkick_md_sw md rail_ok kick_md vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* second stage
+* wide, so o1 moves little from 4 to 14 mA
+xdrive gate_drv o1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+
+* power-down
+xoff_b1 ibias1 en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_b2 ibias2 en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_md md en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_o1 o1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L 1, so that its leakage is small against the 0.5 uA of xdsense_p
+xoff_do drive_off en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates
+cw_md md vss 5f
+cw_o1 o1 vss 5f
+cw_nd nd vss 5f
+cw_no no vss 5f
+cw_vcas vcas vss 5f
+cw_fb fb_amp vss 10f
+.ends ldo_amp
