@@ -44,10 +44,18 @@ test: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The models configuration takes longest, so it starts first on six cores and the
+# others run one after another on the other two beside it.
 signoff:
-	status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; echo "pending rows:"; cat signoff/pending; exit $$status
+	mkdir -p build/signoff
+	status=0; \
+	signoff run -j 6 signoff/shaper.toml > build/signoff/shaper.log 2>&1 & models=$$!; \
+	for config in $(filter-out signoff/shaper.toml,$(SIGNOFF_CONFIGS)); do \
+	  signoff run -j 2 $$config || status=1; \
+	done; \
+	wait $$models || status=1; \
+	cat build/signoff/shaper.log; \
+	echo "pending rows:"; cat signoff/pending; exit $$status
 
 # block benches at the four corners
 blocks: build

@@ -30,11 +30,14 @@ RAIL_DECAP = 1e-9
 OUTPUT_UNITS = bench.UNIT_NAMES[:12]
 FLOP_PINS = {"CLK": "clock_tree", "RESET_B": "vdd", "SET_B": "vdd", "VGND": "0", "VNB": "0",
              "VPB": "vdd", "VPWR": "vdd"}
+SIDES = (bench.UNIT_NAMES[:6], bench.UNIT_NAMES[6:12])
 SAVED = ([f"v({name})" for name in bench.UNIT_NAMES]
          + [f"v(xdac.u{name})" for name in OUTPUT_UNITS]
-         + ["v(gate_p0)", "v(outp)", "v(outn)", "v(vreg)", "v(vpd)", "i(vrail)", "i(vpdsrc)"])
+         + [f"v(gate_{name})" for name in bench.UNIT_NAMES]
+         + ["v(clk)", "v(outp)", "v(outn)", "v(vreg)", "v(vpd)", "i(vrail)", "i(vpdsrc)"])
 NAMES = (list(bench.UNIT_NAMES) + [f"unit_{name}" for name in OUTPUT_UNITS]
-         + ["gate", "outp", "outn", "vreg", "vpd", "irail", "ipd"])
+         + [f"gate_{name}" for name in bench.UNIT_NAMES]
+         + ["clk", "outp", "outn", "vreg", "vpd", "irail", "ipd"])
 
 
 def load_edge(index):
@@ -91,7 +94,7 @@ def retiming_flops(netlist, pins):
 
 
 def flop_instance(name, cell, pins):
-    nets = dict(FLOP_PINS, D=f"d_{name}", Q=name)
+    nets = dict(FLOP_PINS, D=f"d_{name}", Q=name, Q_N=f"q_n_{name}")
     unknown = [pin for pin in pins if pin not in nets]
     if unknown:
         raise ValueError(f"{cell}: no bench net for pin {', '.join(unknown)}")
@@ -196,6 +199,27 @@ def edge_times(time, wave, low, high, start):
     return rises, falls
 
 
+def edge_skews(times, rising):
+    """Like-edge and same-side unlike-edge skew of the unit gates that moved on one clock edge.
+
+    Like edges are gates that move the same way; unlike edges are a rising and a falling
+    gate of the same side (the 1/6 to 1/2 step), where a late edge leaves a glitch.
+    """
+    like = 0.0
+    for direction in (True, False):
+        group = [moment for name, moment in times.items() if rising[name] == direction]
+        if len(group) > 1:
+            like = max(like, max(group) - min(group))
+    unlike = 0.0
+    for side in SIDES:
+        ups = [times[name] for name in side if name in times and rising[name]]
+        downs = [times[name] for name in side if name in times and not rising[name]]
+        for up in ups:
+            for down in downs:
+                unlike = max(unlike, abs(up - down))
+    return like, unlike
+
+
 def figures(path, rail, supply):
     time, waves = read_wrdata(path, NAMES)
     result = {}
@@ -235,16 +259,29 @@ def figures(path, rail, supply):
     result["predriver_charge_pc"] = 1e12 * (drawn(start, end) - idle * (end - start))
 
     # edges at a unit gate
-    rises, falls = edge_times(time, waves["gate"], 0.2 * rail, 0.8 * rail, load_edge(1))
+    rises, falls = edge_times(time, waves["gate_p0"], 0.2 * rail, 0.8 * rail, load_edge(1))
     result["gate_rise_ps"] = 1e12 * max(rises)
     result["gate_fall_ps"] = 1e12 * max(falls)
 
     # unit switching at every transition, from each pre-driver's input
     delays, skews, input_skews, chain_skews = [], [], [], []
+    like_skews, unlike_skews, clock_delays = [], [], []
     for index in range(1, len(CODES)):
         before, after = bench.unit_bits(CODES[index - 1]), bench.unit_bits(CODES[index])
         moving = [name for name in OUTPUT_UNITS if before[name] != after[name]]
         start, end = load_edge(index), load_edge(index + 1)
+
+        # clock pin to the units' gates, every unit that moves, balance units included
+        clock = first_crossing(time, waves["clk"], supply / 2, start - CLOCK_PERIOD / 4, end)
+        gates = [name for name in bench.UNIT_NAMES if before[name] != after[name]]
+        times = {name: switching_time(time, waves[f"gate_{name}"], start, end) for name in gates}
+        rising = {name: at(time, waves[f"gate_{name}"], end) > at(time, waves[f"gate_{name}"], start)
+                  for name in gates}
+        like, unlike = edge_skews(times, rising)
+        like_skews.append(like)
+        unlike_skews.append(unlike)
+        clock_delays += [moment - clock for moment in times.values()]
+
         inputs = {name: first_crossing(time, waves[name], supply / 2, start, end) for name in moving}
         units = {name: switching_time(time, waves[f"unit_{name}"], start, end) for name in moving}
         chain = [units[name] - inputs[name] for name in moving]
@@ -257,6 +294,10 @@ def figures(path, rail, supply):
     result["flop_skew_ps"] = 1e12 * max(input_skews)
     result["chain_skew_ps"] = 1e12 * max(chain_skews)
     result["skew_ps"] = 1e12 * max(skews)
+    result["clock_to_gate_max_ps"] = 1e12 * max(clock_delays)
+    result["clock_to_gate_min_ps"] = 1e12 * min(clock_delays)
+    result["like_skew_ps"] = 1e12 * max(like_skews)
+    result["unlike_skew_ps"] = 1e12 * max(unlike_skews)
     return result
 
 

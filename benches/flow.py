@@ -6,6 +6,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +20,10 @@ SIMULATED_NETLIST = ROOT / "build" / "logic" / "shaper_logic.v"
 LIBERTY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 WORK_FOLDERS = ("logs", "objects", "reports", "results")
 CORES = 2
+# The flow takes about 5 minutes on two cores and each other tool seconds; a hang fails
+# with the tool's name.
+FLOW_LIMIT_S = 3600
+TOOL_LIMIT_S = 600
 
 INSTANCE = re.compile(r"^\s*sky130_fd_sc_hd__(\w+)\s+(\\\S+|\w+)\s*\(", re.MULTILINE)
 FLOP = re.compile(r"(?:s|e|se)?df[a-z]+_\d+$")
@@ -27,6 +32,17 @@ RETIMING_FLOP = re.compile(r"\\?g_(?:unit|bal)\[\d+\]\.flop")
 
 class FlowError(RuntimeError):
     pass
+
+
+def run_tool(command, limit, **options):
+    """subprocess.run with a limit; a hang stops the tool's whole process group and names it."""
+    with subprocess.Popen(command, start_new_session=True, **options) as process:
+        try:
+            stdout, stderr = process.communicate(timeout=limit)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            raise FlowError(f"{Path(command[0]).name} did not finish within {limit} s") from None
+    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
 
 
 def run_flow(work=WORK):
@@ -44,8 +60,9 @@ def run_flow(work=WORK):
                        NUM_CORES=str(CORES), TMPDIR="/tmp")
     log = work / "make.log"
     with open(log, "w") as output:
-        result = subprocess.run(["make", "-f", str(Path(flow_home) / "Makefile"), "finish"],
-                                cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT)
+        result = run_tool(["make", "-f", str(Path(flow_home) / "Makefile"), "finish"], FLOW_LIMIT_S,
+                          cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT,
+                          stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-25:])
         raise FlowError(f"the flow stopped with exit code {result.returncode}, see {log}:\n{tail}")
@@ -188,10 +205,10 @@ def simulated_timing(work=WORK, netlist=SIMULATED_NETLIST):
                        FAST_LIB_FILE=str(liberty / "sky130_fd_sc_hd__ff_n40C_1v95.lib"))
     log = work / "simulated_timing.log"
     with open(log, "w") as output:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
-                                 str(ROOT / "flow" / "simulated_timing.tcl")],
-                                cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
+        result = run_tool(["sta", "-no_init", "-no_splash", "-exit",
+                           str(ROOT / "flow" / "simulated_timing.tcl")], TOOL_LIMIT_S,
+                          cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT,
+                          stdin=subprocess.DEVNULL)
     if result.returncode != 0 or not report.exists():
         raise FlowError(f"the timing of the simulated netlist stopped, see {log}")
     slacks, _ = parse_figures_report(report.read_text(), unrouted_count=False)
@@ -202,8 +219,9 @@ def simulated_timing(work=WORK, netlist=SIMULATED_NETLIST):
 def gate_level(netlist, bench=LOGIC_BENCH):
     if not bench.exists():
         raise FlowError(f"{bench.name} is not in this tree, so the routed netlist has no gate-level run")
-    result = subprocess.run([sys.executable, str(bench), "--netlist", str(netlist)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run_tool([sys.executable, str(bench), "--netlist", str(netlist)], TOOL_LIMIT_S,
+                      cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                      stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         raise FlowError(f"{bench.name} --netlist {netlist} stopped with exit code "
                         f"{result.returncode}:\n{result.stdout}{result.stderr}")

@@ -9,6 +9,9 @@ import subprocess
 import sys
 import tempfile
 
+# Each tool run is a few seconds; a hang fails with the tool's name.
+TOOL_LIMIT_S = 300
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "shaper_logic.sv")
 BENCH_DIR = os.path.join(ROOT, "benches", "logic")
@@ -68,13 +71,17 @@ def cell_models():
 
 def run(command, folder, log_path):
     """Run one tool in folder, keep its output in log_path and return it."""
-    result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True, errors="replace")
+    name = os.path.basename(command[0])
+    try:
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, errors="replace", timeout=TOOL_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} did not finish within {TOOL_LIMIT_S} s in {folder}") from None
     with open(log_path, "w") as handle:
         handle.write(result.stdout)
     if result.returncode != 0:
-        raise BenchError(f"{os.path.basename(command[0])} exited with {result.returncode}, "
+        raise BenchError(f"{name} exited with {result.returncode}, "
                          f"see {log_path}")
     return result.stdout
 

@@ -8,6 +8,8 @@ export DESIGN_NICKNAME = shaper_logic
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/shaper_logic.sv
+# the retiming flops are kit cells under SYNTHESIS
+export VERILOG_DEFINES = -DSYNTHESIS
 export SDC_FILE = $(FLOW_DIR)/shaper_logic.sdc
 export SHAPER_SDC = $(SDC_FILE)
 

@@ -30,7 +30,7 @@ module shaper_logic (
     end
 
     for (genvar k = 0; k < 2; k++) begin : g_reset
-        retime_flop #(.RESET(1'b0)) flop (
+        reset_flop flop (
             .clk, .reset_n(rst_n), .d(reset_first), .q(reset_n[k])
         );
     end
@@ -134,8 +134,35 @@ module retime_flop #(
     output logic q
 );
 
+`ifdef SYNTHESIS
+    // Every retiming flop is the one kit cell with both set and reset, the
+    // unused pin tied off, so that the P and N units share one clock-to-output
+    // delay. Synthesis would otherwise pick a reset flop for one side and a set
+    // flop for the other.
+    sky130_fd_sc_hd__dfbbp_1 flop (
+        .CLK(clk), .D(d),
+        .RESET_B(RESET ? 1'b1 : reset_n),
+        .SET_B(RESET ? reset_n : 1'b1),
+        .Q(q), .Q_N()
+    );
+`else
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) q <= RESET;
+        else          q <= d;
+    end
+`endif
+
+endmodule
+
+module reset_flop (
+    input  logic clk,
+    input  logic reset_n,
+    input  logic d,
+    output logic q
+);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) q <= 1'b0;
         else          q <= d;
     end
 

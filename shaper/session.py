@@ -7,9 +7,14 @@ trim search sees the same circuit at every code.
 import os
 import re
 import subprocess
+import threading
 
 MARK = "@@shaper-session-ready@@"
 MAX_LINES = 200000
+# The longest whole-circuit deck runs about 10 minutes and a session command a few; a hang
+# fails with ngspice named after these.
+BATCH_LIMIT_S = 3600
+COMMAND_LIMIT_S = 1800
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
              f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
@@ -43,8 +48,12 @@ def run_batch(deck, folder):
     write_spiceinit(folder)
     log_path = os.path.join(folder, os.path.basename(deck) + ".log")
     with open(log_path, "w") as log:
-        code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        try:
+            code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   timeout=BATCH_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise SessionError(f"ngspice did not finish {deck} within {BATCH_LIMIT_S} s") from None
     with open(log_path) as log:
         failure = first_failure(log)
     if failure:
@@ -64,8 +73,12 @@ class Session:
             raise SessionError(f"no deck {deck}")
         # A deck with errors makes interactive ngspice wait for an answer, so
         # it is parsed once in batch mode first, where nothing waits.
-        check = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        try:
+            check = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   timeout=BATCH_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise SessionError(f"ngspice did not parse {deck} within {BATCH_LIMIT_S} s") from None
         # a deck without analyses is what a session starts from
         failure = first_failure(check.stdout.splitlines(), ignored=("incomplete or empty netlist",))
         if failure:
@@ -86,22 +99,34 @@ class Session:
             raise SessionError("ngspice has exited")
         self.process.stdin.write(f"{text}\necho {MARK}\n")
         self.process.stdin.flush()
-        lines = []
-        for _ in range(MAX_LINES):
-            line = self.process.stdout.readline()
-            if not line:
-                raise SessionError(f"ngspice ended during: {text}")
-            self.log.write(line)
-            if line.strip() == MARK:
-                break
-            lines.append(line.rstrip("\n"))
-        else:
-            raise SessionError(f"no end mark after {MAX_LINES} lines")
+
+        # A hung ngspice is killed, which ends the read below.
+        watchdog = threading.Timer(COMMAND_LIMIT_S, self.process.kill)
+        watchdog.start()
+        try:
+            lines = self.read_answer(text, watchdog)
+        finally:
+            watchdog.cancel()
+
         # the prompt echoes each command, whose text may hold any word
         failure = first_failure(lines, ignored=("echo",))
         if failure:
             raise SessionError(f"ngspice said '{failure}' during: {text}")
         return lines
+
+    def read_answer(self, text, watchdog):
+        lines = []
+        for _ in range(MAX_LINES):
+            line = self.process.stdout.readline()
+            if not line:
+                if watchdog.finished.is_set():
+                    raise SessionError(f"ngspice gave no answer within {COMMAND_LIMIT_S} s to: {text}")
+                raise SessionError(f"ngspice ended during: {text}")
+            self.log.write(line)
+            if line.strip() == MARK:
+                return lines
+            lines.append(line.rstrip("\n"))
+        raise SessionError(f"no end mark after {MAX_LINES} lines")
 
     def set_params(self, **values):
         for name, value in values.items():

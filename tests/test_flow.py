@@ -183,3 +183,13 @@ def test_gate_level_bench_that_stops_fails(tmp_path):
     bench.write_text("import sys\nprint('failures = 0')\nsys.exit(2)\n")
     with pytest.raises(flow.FlowError, match="exit code 2"):
         flow.gate_level("routed.v", bench)
+
+
+def test_hung_tool_fails_with_its_name():
+    with pytest.raises(flow.FlowError, match="sleep did not finish within 1 s"):
+        flow.run_tool(["sleep", "30"], 1)
+
+
+def test_tool_output_is_returned():
+    result = flow.run_tool(["echo", "slack"], 10, stdout=flow.subprocess.PIPE, text=True)
+    assert (result.returncode, result.stdout) == (0, "slack\n")

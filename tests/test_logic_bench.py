@@ -4,12 +4,16 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
 from shaper.logiccheck import expected_outputs
 from shaper.prbs import prbs
+
+# a hang fails as a timeout that names the command
+TOOL_LIMIT_S = 600
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -32,7 +36,7 @@ def copy_project(folder, patch=None):
     shutil.copy(ROOT / "benches" / "logic.py", folder / "benches" / "logic.py")
     if patch:
         subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(CASES / patch)],
-                       check=True)
+                       check=True, timeout=TOOL_LIMIT_S)
     return folder
 
 
@@ -41,7 +45,8 @@ def run_bench(folder, *arguments, env=None):
     environment.pop("SIGNOFF_DIR", None)
     environment["TMPDIR"] = str(folder)
     return subprocess.run([sys.executable, str(folder / "benches" / "logic.py"), *arguments],
-                          cwd=folder, env=environment, capture_output=True, text=True)
+                          cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=TOOL_LIMIT_S)
 
 
 def figures(result):
@@ -95,8 +100,10 @@ def test_gate_netlist_passes(tmp_path):
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
     (folder / "build" / "logic" / "typical.lib").symlink_to(
         kit / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib")
-    subprocess.run(["yosys", "-q", "scripts/synth_logic.ys"], cwd=folder, check=True,
-                   env=dict(os.environ, TMPDIR=str(tmp_path)))
+    # Yosys's abc hangs under a TMPDIR as long as pytest's when TERM is unset.
+    with tempfile.TemporaryDirectory(prefix="y", dir="/tmp") as short:
+        subprocess.run(["yosys", "-q", "scripts/synth_logic.ys"], cwd=folder, check=True,
+                       env=dict(os.environ, TMPDIR=short), timeout=TOOL_LIMIT_S)
 
     result = run_bench(folder, "--netlist", "build/logic/shaper_logic.v")
     assert figures(result) == {"failures": 0, "unknown_outputs": 0}

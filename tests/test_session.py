@@ -67,3 +67,12 @@ def test_first_failure_reads_each_line():
     assert first_failure(lines) == "Error: incomplete or empty netlist"
     assert first_failure(lines, ignored=("incomplete",)) == "doAnalyses: TRAN:  Timestep too small"
     assert first_failure(["Circuit: x", "No. of Data Rows : 12"]) is None
+
+
+def test_hung_command_fails_naming_ngspice(tmp_path, monkeypatch):
+    import shaper.session
+    monkeypatch.setattr(shaper.session, "COMMAND_LIMIT_S", 1)
+    with Session(deck(tmp_path, 7), str(tmp_path)) as session:
+        # a picosecond step over a millisecond runs for hours
+        with pytest.raises(SessionError, match="ngspice gave no answer within 1 s"):
+            session.command("tran 1p 1m 0 1p")
