@@ -40,6 +40,15 @@ def trim_bits(code):
     return {f"t{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
+PASS_COPY = """* copy of the pass device at a twentieth of its width on its own terminal voltages, for
+* its margin out of triode; extraction renames the drawn device, so it can't be probed
+epass_source pass_source 0 vdd 0 1
+epass_gate pass_gate 0 {gate} 0 1
+epass_drain pass_drain 0 vreg 0 1
+xpass_copy pass_drain pass_gate pass_source pass_source sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=116 as=116 pd=829 ps=829
+"""
+
+
 def analog_deck(env):
     """A deck of shaper_analog with held codes, driven like the tester does."""
     lines = [
@@ -80,6 +89,8 @@ def analog_deck(env):
         "",
         "* small-signal current drawn from the rail, for its response",
         "irail_probe vreg 0 dc 0 ac {rail_ac}",
+        "",
+        *PASS_COPY.format(gate="xdut.gate").splitlines(),
         ".end",
     ]
     return write_deck(env, "analog.sp", lines)
@@ -114,7 +125,7 @@ def run_conditions(session, env):
     session.set_params(vsup=float(env["vdd"]))
 
 
-PASS_VDSAT = "@m.xdut.xldo.xpass.xpass.msky130_fd_pr__pfet_01v8[vdsat]"
+PASS_VDSAT = "@m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]"
 
 
 def rail_guard(session, code, label=""):
