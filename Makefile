@@ -28,6 +28,14 @@ build/extracted/dac_array_merged.spice: build/layout/dac_array.gds layout/merge_
 	signoff extract signoff/dac_array.toml -D merged= --to build/extracted/magic --out build/signoff/dac_array.magic
 	$(PYTHON) layout/merge_fingers.py build/extracted/magic/dac_array.spice $@
 
+# error amplifier, drawn and printed with the second stage's straps, then extracted with its fingers merged
+layout: build/extracted/ldo_amp_merged.spice
+build/layout/ldo_amp.gds: layout/ldo_amp.py layout/shapes.py layout/straps.py
+	$(PYTHON_EXE) layout/ldo_amp.py $@
+build/extracted/ldo_amp_merged.spice: build/layout/ldo_amp.gds layout/merge_fingers.py cells/ldo_amp.spice
+	signoff extract signoff/ldo_amp.toml -D merged= --to build/extracted/magic --out build/signoff/ldo_amp.magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/ldo_amp.spice $@
+
 # whole circuit at tt on PRBS-9, with plots of the staircase and its spectrum
 main: build
 	signoff sim signoff/shaper.toml prbs9 --corner tt

@@ -30,6 +30,9 @@ xcas_n vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58
 * 240 um2 each, about 0.7 mV sigma of vt, the largest offset term left
 xin_ref nd vref tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
 xin_fb no fb_amp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+* one dummy finger at each end of the pair, every terminal on tail
+xin_dummy_l tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xin_dummy_r tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * 35 uA per side, L 4 for matching, kept small because md carries their gates
 xload_d nd md vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xload_o no md vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -83,11 +86,4 @@ xoff_o1 o1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * L 1, so that its leakage is small against the 0.5 uA of xdsense_p
 xoff_do drive_off en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-cw_md md vss 5f
-cw_o1 o1 vss 5f
-cw_nd nd vss 5f
-cw_no no vss 5f
-cw_vcas vcas vss 5f
-cw_fb fb_amp vss 10f
 .ends ldo_amp
