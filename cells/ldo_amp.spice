@@ -17,6 +17,9 @@ xbias2_d ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=1
 * Their mismatch goes straight to the input, 0.3 mV sigma each at this area.
 xboost_d md ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 xboost_o o1 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+* one dummy finger at each end of the tops, every terminal on vdd
+xboost_dummy_l vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xboost_dummy_r vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * cascode bias, 0.84 V at ss cold to 0.99 V at ff hot, keeps 0.15 V or more on the mirror
 * The ibias2 line carries the large gates of the folded legs and settles last after enable,
 * so the cascodes take their bias from the faster ibias1 line.
@@ -36,6 +39,9 @@ xin_dummy_r tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=
 * 35 uA per side, L 4 for matching, kept small because md carries their gates
 xload_d nd md vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xload_o no md vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* one dummy finger at each end of the loads, every terminal on vss
+xload_dummy_l vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_dummy_r vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * short cascodes, so the poles at nd and no stay near 100 MHz
 xcasc_d md vcas nd vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcasc_o o1 vcas no vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -43,7 +49,8 @@ xcasc_o o1 vcas no vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=
 * compensation
 * Cc returns to md, never to o1, because the path from o1 to vreg is non-inverting.
 * 9.1 pF, outer crossover 1.1 to 2.4 MHz at 4 mA
-xcc vreg md sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
+* top plate on md, so that the bottom plate's capacitance to the substrate lands on vreg
+xcc md vreg sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
 * 2.5k and 16.7 pF from o1 to vss, zero near 3.8 MHz
 * The 2.5k sets the gain of the inner loop through Cc, which crosses over at 12 to 16 MHz
 * at 14 mA. The resistor sits on the o1 side, so that the start-up current into c1z leaves no

@@ -29,6 +29,14 @@ ROW_GAP = 1.5
 
 PORTS = ["vdd", "vss", "en", "vref", "ibias1", "ibias2", "fb_amp", "gate_drv", "vreg"]
 
+# Order of the tracks in every channel (nearest the row first) and of the trunks (left to right).
+# The drive's two nets come first, so their straps are short. Nets that follow vdd come next and
+# the quiet inputs and first-stage nodes last, behind the nets that nfets hold low, so fb_amp and
+# o1 never run beside a net that carries supply ripple. The capacitors' top plates and vreg are the
+# rightmost trunks, so their met4 straps cross only quiet ones.
+ORDER = ["gate_drv", "vss", "vdd", "ibias1", "ibias2", "en_on", "rail_ok", "vcas", "kick", "kick_md", "en",
+         "en_b", "low_rail", "ok_mid", "drive_off", "tail", "nd", "no", "o1", "vref", "fb_amp", "c1z", "md", "vreg"]
+
 
 def mos(w, l, gate, strips):
     return {"type": "mos", "w": w, "l": l, "gate": gate, "strips": strips}
@@ -53,7 +61,8 @@ PAIR_GATES = ["tail"] + [{"A": "vref", "B": "fb_amp"}[name] for name in "ABBAABB
 ROWS = [
     {"name": "nfet", "kind": "n", "islands": [
         tap("vss"),
-        mos(10, 4, "md", interleave("ABBA", {"A": "nd", "B": "no"}, "vss")),
+        # loads A xload_d, B xload_o, AA BB BB AA, with a dummy at each end
+        mos(10, 4, ["vss"] + ["md"] * 8 + ["vss"], ["vss"] + interleave("ABBA", {"A": "nd", "B": "no"}, "vss") + ["vss"]),
         mos(10, 0.5, "vcas", ["nd", "md", "nd"]),
         mos(10, 0.5, "vcas", ["no", "o1", "no", "o1", "no"]),
         mos(10, 0.5, "vcas", ["nd", "md", "nd"]),
@@ -91,8 +100,9 @@ ROWS = [
         mos(1, 1, "en_on", ["drive_off", "vdd"]),
         mos(0.5, 1, "vreg", ["low_rail", "vdd"]),
         tap("vdd"),
-        # tops A xboost_d, B xboost_o and their diode R xbias2_d, AA BB RR BB AA
-        mos(20, 4, "ibias2", interleave("ABRBA", {"A": "md", "B": "o1", "R": "ibias2"}, "vdd")),
+        # tops A xboost_d, B xboost_o and their diode R xbias2_d, AA BB RR BB AA, with a dummy at each end
+        mos(20, 4, ["vdd"] + ["ibias2"] * 10 + ["vdd"],
+            ["vdd"] + interleave("ABRBA", {"A": "md", "B": "o1", "R": "ibias2"}, "vdd") + ["vdd"]),
         mos(2, 0.15, "en", ["en_b", "vdd"]),
         mos(2, 0.15, "en_b", ["en_on", "vdd"]),
         mos(2, 0.15, "low_rail", ["rail_ok", "vdd"]),
@@ -104,9 +114,10 @@ ROWS = [
 ]
 
 # top plate, bottom plate, side of the capm square
+# Cc's bottom plate goes to vreg, which the decap holds, so its capacitance to the substrate stays off md.
 CAPS = [
     {"name": "c1", "top": "c1z", "bottom": "vss", "side": 91.3},
-    {"name": "cc", "top": "vreg", "bottom": "md", "side": 67.4},
+    {"name": "cc", "top": "md", "bottom": "vreg", "side": 67.4},
 ]
 CAP_MARGIN = 1.0
 CAP_TAB = 3.0
@@ -123,6 +134,7 @@ class Amplifier:
         self.tracks = []        # [net, x1, y1, x2, y2, vias] of every channel track
         self.straps = []        # [net, x1, y1, x2, y2] of the capacitors' met4 straps
         self.drive = None
+        self.drop_vias = []     # (net, x, vias) of every drop onto a track
 
     # finger cells
 
@@ -208,7 +220,8 @@ class Amplifier:
                 self.canvas.gate_contact(xc, y0 - 0.45)
                 gates.append((island["gate"], xc, y0 - 0.45))
             if island["gate"] == "o1" and "gate_drv" in nets:
-                self.drive = {"x": (x, x + length), "drains": nets.count("gate_drv"), "sources": nets.count("vss")}
+                self.drive = {"x": (x, x + length), "drains": nets.count("gate_drv"), "sources": nets.count("vss"),
+                              "mcons": contact_count(w)}
             x += length + ISLAND_GAP
 
         # tap strips joining the columns, on li1
@@ -245,14 +258,12 @@ class Amplifier:
     def channel(self, drops, edge, up):
         """Met2 tracks for the nets of drops, stacked away from the row from edge; each drop
         rises or falls on met1 to its net's track and ends in vias."""
-        order = []
-        for net, _, _ in drops:
-            if net not in order:
-                order.append(net)
+        order = sorted({net for net, _, _ in drops}, key=ORDER.index)
+        heavy = HEAVY if up else ()
         y = edge
         centres = {}
         for net in order:
-            width = HEAVY_TRACK_W if net in HEAVY else TRACK_W
+            width = HEAVY_TRACK_W if net in heavy else TRACK_W
             y1, y2 = (y, y + width) if up else (y - width, y)
             centres[net] = (y1 + y2) / 2
             xs = [x for name, x, _ in drops if name == net]
@@ -260,11 +271,11 @@ class Amplifier:
             y = y2 + TRACK_GAP if up else y1 - TRACK_GAP
         for net, x, y_from in drops:
             yc = centres[net]
-            half = (HEAVY_TRACK_W if net in HEAVY else TRACK_W) / 2
-            reach = half - 0.1 if net in HEAVY else 0.16
+            half = (HEAVY_TRACK_W if net in heavy else TRACK_W) / 2
+            reach = half - 0.1 if net in heavy else 0.16
             y1, y2 = (y_from, yc + reach) if up else (yc - reach, y_from)
             self.canvas.rect("met1", x - 0.13, y1, x + 0.13, y2)
-            if net in HEAVY:
+            if net in heavy:
                 low, high = self.canvas.cut_column("via", x, yc - reach + 0.085, yc + reach - 0.085, 0.15)
                 count = round((high - low + 0.17) / 0.32)
             else:
@@ -273,6 +284,7 @@ class Amplifier:
             for track in self.tracks:
                 if track[0] == net and track[2] <= yc <= track[4]:
                     track[5] += count
+            self.drop_vias.append((net, x, count))
         return y - TRACK_GAP if up else y + TRACK_GAP
 
     def rows(self):
@@ -312,8 +324,9 @@ class Amplifier:
             seen[net] = seen.get(net, 0) + 1
         needed = set(PORTS) | {cap[side] for cap in CAPS for side in ("top", "bottom")}
         needed |= {net for net, count in seen.items() if count > 1}
-        order = [net for net in HEAVY] + sorted(needed - set(HEAVY))
+        order = [net for net in ORDER if net in needed]
         trunks = {}
+        self.trunk_span = {}
         x = x0
         for net in order:
             width = HEAVY_TRUNK_W if net in HEAVY else TRUNK_W
@@ -329,7 +342,10 @@ class Amplifier:
             capm = (caps_x + CAP_MARGIN, y + CAP_TAB + 0.5, caps_x + CAP_MARGIN + side, y + CAP_TAB + 0.5 + side)
             rect("met3", *plate)
             rect("capm", *capm)
-            rect("met4", *capm)
+            # Met4 covers only the via3 strip along the top plate's left edge. Magic counts met4
+            # over the bottom plate as coupling, as if the top plate between them were absent,
+            # and a whole met4 cover added 4% to Cc in the extraction.
+            rect("met4", capm[0], capm[1], capm[0] + 5.0, capm[3])
             self.canvas.cuts("via3", capm[0] + 0.5, capm[1] + 0.5, capm[0] + 4.5, capm[3] - 0.5)
             tab = (plate[0] + 0.5, y + 0.5, plate[0] + 12.0, y + CAP_TAB - 0.5)
             self.canvas.cuts("via3", *tab)
@@ -354,9 +370,10 @@ class Amplifier:
                     rect("met4", *strap[1:5])
                     self.canvas.cuts("via3", x1, strap[2], x2, strap[4])
                     ys += [strap[2], strap[4]]
-            if net in PORTS:
-                ys.append(0.0 if net in HEAVY else top)
+            if net in PORTS and net not in HEAVY:
+                ys.append(max(ys) + 1.0)
             rect("met3", x1, min(ys), x2, max(ys))
+            self.trunk_span[net] = (min(ys), max(ys))
         for track in self.tracks:
             if track[0] not in trunks:
                 rect("met2", *track[1:5])
@@ -365,17 +382,15 @@ class Amplifier:
     def labels(self, trunks, top):
         rect = self.canvas.rect
         for port in PORTS:
-            if port == "vreg":
-                capm = [cap for cap in CAPS if cap["top"] == "vreg"][0]["capm"]
-                x, y = capm[0] + 10.0, (capm[1] + capm[3]) / 2
-                rect("met4.pin", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-                self.canvas.label("met4.pin", port, x, y)
+            x1, x2 = trunks[port]
+            if port in HEAVY:
+                # the drive's current leaves where its track meets the trunk
+                track = self.drive_track(port)
+                y1, y2 = track[2], track[4]
             else:
-                # the second stage's heavy nets leave at the bottom, beside its row
-                x1, x2 = trunks[port]
-                y1 = 0.0 if port in HEAVY else top - 1.0
-                rect("met3.pin", x1, y1, x2, y1 + 1.0)
-                self.canvas.label("met3.pin", port, (x1 + x2) / 2, y1 + 0.5)
+                y1, y2 = self.trunk_span[port][1] - 1.0, self.trunk_span[port][1]
+            rect("met3.pin", x1, y1, x2, y2)
+            self.canvas.label("met3.pin", port, (x1 + x2) / 2, (y1 + y2) / 2)
 
     def draw(self):
         right, height = self.rows()
@@ -383,24 +398,25 @@ class Amplifier:
         self.labels(trunks, top)
         return trunks, top
 
-    def straps_report(self, tech, trunks, top):
-        """Strap of the second stage's drain and source: vias from the fingers to the track, the track
-        from the drive's centre to its trunk, vias, and the trunk down to the port."""
+    def drive_track(self, net):
         centre = sum(self.drive["x"]) / 2
+        return max((t for t in self.tracks if t[0] == net and t[1] <= centre <= t[3]), key=lambda t: t[5])
+
+    def straps_report(self, tech, trunks):
+        """Strap of the second stage's drain and source: mcons and vias up from its strips, then
+        the track from the drive's centre to the trunk, where the port is, and the via2 there."""
         report = {}
         for net in HEAVY:
-            track = [t for t in self.tracks if t[0] == net and t[1] <= centre <= t[3]][0]
+            track = self.drive_track(net)
             x1, x2 = trunks[net]
             via2 = count_cuts(x2 - x1, track[4] - track[2], 0.2, 0.2, 0.085)
-            fingers = self.drive["drains" if net == "gate_drv" else "sources"]
-            run = x1 + (x2 - x1) / 2 - centre
-            rise = (track[2] + track[4]) / 2
-            report[net] = {
-                "vias": track[5], "via2": via2, "strips": fingers,
-                "track_um": (run, track[4] - track[2]), "trunk_um": (rise, x2 - x1),
-                "ohm": stack_ohms(tech, {"via": track[5], "via2": via2})
-                + run_ohms(tech, "met2", run, track[4] - track[2]) + run_ohms(tech, "met3", rise, x2 - x1),
-            }
+            strips = self.drive["drains" if net == "gate_drv" else "sources"]
+            run = (x1 + x2) / 2 - sum(self.drive["x"]) / 2
+            left, right = self.drive["x"]
+            vias = sum(count for name, x, count in self.drop_vias if name == net and left <= x <= right)
+            cuts = {"mcon": strips * self.drive["mcons"], "via": vias, "via2": via2}
+            report[net] = {"strips": strips, "cuts": cuts, "track_um": (run, track[4] - track[2]),
+                           "ohm": stack_ohms(tech, cuts) + run_ohms(tech, "met2", run, track[4] - track[2])}
         return report
 
 
@@ -408,6 +424,13 @@ def count_cuts(width, height, size, space, margin):
     nx = int((snap(width - 2 * margin) + space) / (size + space) + 1e-6)
     ny = int((snap(height - 2 * margin) + space) / (size + space) + 1e-6)
     return nx * ny
+
+
+def contact_count(w):
+    """Mcons on one source or drain strip of width w, as strip_contacts draws them."""
+    licons = int((w - 0.12 + 0.17) / 0.34 + 1e-6)
+    span = licons * 0.34 - 0.17 + 0.16
+    return int((span + 0.19) / 0.36 + 1e-6)
 
 
 def strip_contacts(canvas, xc, w):
@@ -437,11 +460,11 @@ def main():
 
     box = amplifier.top.dbbox()
     print(f"ldo_amp {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-    print("net       strips  vias  via2  track (um)    trunk (um)    ohm")
-    for net, item in amplifier.straps_report(tech, trunks, top).items():
+    print("net       strips  mcon   via  via2  met2 track (um)  ohm")
+    for net, item in amplifier.straps_report(tech, trunks).items():
+        cuts = item["cuts"]
         track = "{:.1f} x {:.1f}".format(*item["track_um"])
-        trunk = "{:.1f} x {:.1f}".format(*item["trunk_um"])
-        print(f"{net:9s} {item['strips']:6d} {item['vias']:5d} {item['via2']:5d}  {track:12s}  {trunk:12s}  {item['ohm']:.3f}")
+        print(f"{net:9s} {item['strips']:6d} {cuts['mcon']:5d} {cuts['via']:5d} {cuts['via2']:5d}  {track:15s}  {item['ohm']:.3f}")
 
 
 if __name__ == "__main__":

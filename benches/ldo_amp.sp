@@ -1,4 +1,4 @@
-amp_offset: error amplifier closed around fixture copies of the pass leaf and divider
+ldo_amp: error amplifier closed around fixture copies of the pass leaf and divider
 
 * supply, reference and bias
 vdd vdd 0 {vdd}
