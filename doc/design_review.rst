@@ -258,3 +258,33 @@ The spectrum model, its two benches, the logic's flow script and its Icarus benc
      - CI wall time in the README.
 
 The reviewer also worked these cases and found them sound: the prbs5 window anywhere from 2 to 31 bits into the data (24.137 to 24.150 dB at tt), the agreement at every corner (0.02 to 0.22 dB), averaging the symbols of one kind (a spread of 7.5 mV at most, 0.015 dB), memory longer than one symbol (0.11 to 0.45 mV rms), the model's rail against the transistors' (correlation 0.94, removing the rail term costs 0.025 dB), the planted pre-driver swap (12.35 dB at tt, caught by the side-lobe row), the logic's sixteen register states against the table, the hold false path from rst_n, and the routed netlist's slack at six Liberty views, all positive.
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was read again as at a design review and run on a clean clone, and the plan's next steps (the whole core drawn, one kind of retiming flop) were read by a reviewer with only the specification and the plan. The findings that belong to this step are below; the modes and the filter stage have their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A clean-clone ``make test`` with TERM unset never ends: the gate-netlist test ran Yosys with pytest's temporary folder (37 characters) as TMPDIR, and Yosys and its abc child wait on each other's pipe.
+     - breaks CI
+     - Every Yosys run gets a short TMPDIR of its own under /tmp (``scripts/build_logic.sh``, the gate-netlist test; the flow already set /tmp). Every tool that a test or bench starts has a limit: ngspice batch runs and session commands (``shaper/session.py``), Icarus and vvp (``benches/logic.py``), the OpenROAD flow, OpenSTA and the gate-level run (``benches/flow.py``), and patch, Yosys and the bench in the logic tests. A hang then fails with the tool's name.
+     - tests of the limits with a hung ngspice command and a hung tool (``tests/test_session.py``, ``tests/test_flow.py``); the logic build with TERM unset and a 41-character TMPDIR; the clean-clone CI run with TERM unset.
+   * - A synchronous reset of the retiming flops leaves every output unknown until the first clock edge and a random code with the clock stopped (up to 18 mA on the rail), with a second gate in front of each flop.
+     - breaks the reset test
+     - The reset stays asynchronous with the same code. Each of the fourteen retiming flops is the kit's dfbbp_1, instantiated in ``retime_flop`` under SYNTHESIS with the unused pin tied high, so the project's synthesis and the flow's both map all fourteen to one cell with one load (a pre-driver input and its wire). The two second-stage reset flops moved to a module of their own.
+     - logic bench and reset test on the RTL and on the gate netlist; the flow's rows, with logic_retiming_flops counting fourteen dfbbp_1 in the routed netlist.
+   * - Unmerged extracted fingers would grow the core's devices about 2.4 times, and the 128-bit whole-circuit run past 20 minutes.
+     - breaks CI
+     - Every drawn leaf's extracted netlist goes through ``layout/merge_fingers.py`` before a bench simulates it; LVS still compares the leaf as drawn.
+     - CI wall time and the longest single run in the README.
+   * - CI's critical path waited behind the 240 mismatch runs of dc and ripple before the whole-circuit runs started.
+     - misses the CI time aim
+     - The whole-circuit benches, the flow and the spectrum bench are listed first in ``signoff/shaper.toml``, and ``make signoff`` starts the models configuration on six cores at once while the other configurations share the remaining two.
+     - CI wall time and the longest single run in the README.

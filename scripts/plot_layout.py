@@ -1,6 +1,6 @@
-"""Plot the drawn output array: the whole row and one slot.
+"""Plot a drawn leaf: the output array as its whole row and one slot, any other leaf whole.
 
-usage: python3 scripts/plot_layout.py build/layout/dac_array.gds doc/plots/dac_array_layout.png
+usage: python3 scripts/plot_layout.py build/layout/LEAF.gds doc/plots/LEAF_layout.png
 """
 
 import sys
@@ -22,7 +22,9 @@ LAYERS = [
     ((68, 20), "#4060d0", 0.35, "met1"),
     ((69, 20), "#b050c0", 0.35, "met2"),
     ((70, 20), "#30a0a0", 0.35, "met3"),
+    ((89, 44), "#e07020", 0.3, "capm"),
     ((71, 20), "#a08030", 0.25, "met4"),
+    ((97, 44), "#e0b020", 0.3, "cap2m"),
     ((72, 20), "#707070", 0.2, "met5"),
 ]
 
@@ -49,12 +51,25 @@ def draw(axis, shapes, window=None, names=None):
     axis.set_xlabel("um")
 
 
+def plot_leaf(cell, shapes, png):
+    box = cell.dbbox()
+    figure, axis = plt.subplots(figsize=(8, 6))
+    draw(axis, shapes)
+    axis.set_title(f"{cell.name}, {box.width():.1f} um by {box.height():.1f} um")
+    axis.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+
+
 def main():
     gds, png = sys.argv[1], sys.argv[2]
     layout = db.Layout()
     layout.read(gds)
     cell = layout.top_cell()
     shapes = [polygons(layout, cell, number) for number, _, _, _ in LAYERS]
+    if cell.name != "dac_array":
+        plot_leaf(cell, shapes, png)
+        return
 
     figure = plt.figure(figsize=(10, 7.5))
     grid = figure.add_gridspec(2, 3, height_ratios=[1, 2.2])
