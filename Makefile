@@ -28,6 +28,19 @@ build/extracted/dac_array_merged.spice: build/layout/dac_array.gds layout/merge_
 	signoff extract signoff/dac_array.toml -D merged= --to build/extracted/magic --out build/signoff/dac_array.magic
 	$(PYTHON) layout/merge_fingers.py build/extracted/magic/dac_array.spice $@
 
+# pre-driver and bias, drawn with their straps printed, then extracted with their fingers merged
+layout: build/extracted/predriver_merged.spice build/extracted/bias_merged.spice
+build/layout/predriver.gds: layout/predriver.py layout/shapes.py layout/straps.py
+	$(PYTHON_EXE) layout/predriver.py $@
+build/extracted/predriver_merged.spice: build/layout/predriver.gds layout/merge_fingers.py cells/predriver.spice
+	signoff extract signoff/predriver.toml -D merged= --to build/extracted/magic --out build/signoff/predriver.magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/predriver.spice $@
+build/layout/bias.gds: layout/bias.py layout/shapes.py layout/straps.py
+	$(PYTHON_EXE) layout/bias.py $@
+build/extracted/bias_merged.spice: build/layout/bias.gds layout/merge_fingers.py cells/bias.spice
+	signoff extract signoff/bias.toml -D merged= --to build/extracted/magic --out build/signoff/bias.magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/bias.spice $@
+
 # whole circuit at tt on PRBS-9, with plots of the staircase and its spectrum
 main: build
 	signoff sim signoff/shaper.toml prbs9 --corner tt

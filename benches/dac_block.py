@@ -124,6 +124,7 @@ def block_deck(env, rail, pd_rail):
         "cwire_clock clock_tree 0 30f",
         "",
         "* one retiming flop of the synthesised logic and one pre-driver a unit, 150 um of met2 between them",
+        "* and the output wire of shaper_analog from each pre-driver to its unit",
     ]
     for name in bench.UNIT_NAMES:
         lines += [
@@ -132,6 +133,7 @@ def block_deck(env, rail, pd_rail):
             flop_instance(name, flops[name], pins[flops[name]]),
             f"cwire_{name} {name} 0 15f",
             f"xpre_{name} vpd 0 {name} gate_{name} predriver",
+            f"cwire_gate_{name} gate_{name} 0 5f",
         ]
     lines += [
         "",

@@ -16,7 +16,7 @@ xmn_k2 pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xmn_k3 pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_k4 pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sets 10 uA at tt
-xrs ns vss vss sky130_fd_pr__res_high_po w=0.69 l=17.5
+xrs ns vss vss sky130_fd_pr__res_high_po_0p69 l=17.5
 
 * output sinks, copies of the diode
 xout1 ibias1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,7 +33,11 @@ xoff_pg pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xoff_ng ng en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_su su en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-cw_pg pg vss 5f
-cw_ng ng vss 10f
+* dummies at the ends of the matched rows and beside the resistor
+xdum_n1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdum_n2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdum_p1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdum_p2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdum_r1 vss vss vss sky130_fd_pr__res_high_po_0p69 l=17.5
+xdum_r2 vss vss vss sky130_fd_pr__res_high_po_0p69 l=17.5
 .ends bias

@@ -44,6 +44,21 @@ cwire_n4 n4 vss 15f
 cwire_n5 n5 vss 15f
 cwire_bal0 bal0 vss 15f
 cwire_bal1 bal1 vss 15f
+* 60 um of 0.3 um met2 from each pre-driver down to its unit's gate pin, the same for all fourteen
+cwire_drive_p0 drive_p0 vss 5f
+cwire_drive_p1 drive_p1 vss 5f
+cwire_drive_p2 drive_p2 vss 5f
+cwire_drive_p3 drive_p3 vss 5f
+cwire_drive_p4 drive_p4 vss 5f
+cwire_drive_p5 drive_p5 vss 5f
+cwire_drive_n0 drive_n0 vss 5f
+cwire_drive_n1 drive_n1 vss 5f
+cwire_drive_n2 drive_n2 vss 5f
+cwire_drive_n3 drive_n3 vss 5f
+cwire_drive_n4 drive_n4 vss 5f
+cwire_drive_n5 drive_n5 vss 5f
+cwire_drive_bal0 drive_bal0 vss 5f
+cwire_drive_bal1 drive_bal1 vss 5f
 * output routes to the pads, 300 um of met3
 cwire_outp outp vss 40f
 cwire_outn outn vss 40f
