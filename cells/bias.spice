@@ -22,6 +22,10 @@ xrs ns vss vss sky130_fd_pr__res_high_po_0p69 l=17.5
 xout1 ibias1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout2 ibias2 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* ng decap, 1.3 pF at tt: the drawn mirror couples about 14 fF of vdd and pg into ng, which
+* without it cost the regulator up to 2 dB of rejection at 10 MHz
+xdec_ng vss ng vss vss sky130_fd_pr__nfet_01v8 w=30 l=5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+
 * start-up
 * the long pmos keeps the sense node high until ng rises, then draws under 1 uA
 xsu_p su en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -49,6 +49,15 @@ RES_BODY = 17.34
 RES_HEAD = 2.16
 RES_X = N_X + 4 * N_PITCH + SD / 2 - 1.6   # the ns head under the diode, the centre of the k sources
 
+# decap on ng, one cell in an array of six below the resistor
+DEC_W = 5.0
+DEC_L = 5.0
+DEC_COUNT = 6
+DEC_PITCH = DEC_L + 2 * SD + 0.7
+DEC_Y = -7.2                                # bottom of its diffusion
+DEC_RAIL = (DEC_Y - 1.8, DEC_Y - 0.6)
+DEC_BUS = DEC_Y + DEC_W + 0.35
+
 # enable, start-up and power-down: name, kind, w, l, drain, gate
 SMALL = [
     ("xoff_ng", "n", 1.0, 0.15, "ng", "en_b"),
@@ -88,6 +97,30 @@ def unit(layout, name, kind, width, length):
             rect("met1", xc - 0.115, reach, xc + 0.115, high + 0.06)
         else:
             rect("met1", xc - 0.115, low - 0.06, xc + 0.115, reach)
+    return cell
+
+
+def decap(layout):
+    """One nmos capacitor: gate pad on the gate's top edge, source and drain strips both down to vss."""
+    cell = layout.create_cell("ng_decap")
+    canvas = Canvas(layout, cell)
+    rect = canvas.rect
+    right = 2 * SD + DEC_L
+    rect("diff", 0, 0, right, DEC_W)
+    rect("nsdm", -0.125, -0.125, right + 0.125, DEC_W + 0.125)
+    rect("poly", SD, -0.13, SD + DEC_L, DEC_W + 0.7)
+    xc, yc = SD + DEC_L / 2, DEC_W + 0.35
+    rect("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    rect("npc", xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
+    rect("li1", xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+    rect("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    rect("met1", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
+    rect("via", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
+    for xs in (SD / 2, right - SD / 2):
+        low, high = canvas.cut_column("licon", xs, 0.06, DEC_W - 0.06, 0.17)
+        rect("li1", xs - 0.085, low - 0.08, xs + 0.085, high + 0.08)
+        low, high = canvas.cut_column("mcon", xs, low - 0.08, high + 0.08, 0.17)
+        rect("met1", xs - 0.115, -0.7, xs + 0.115, high + 0.06)
     return cell
 
 
@@ -243,6 +276,16 @@ def main():
     rect("met2", x_ns - 0.2, RES_Y + RES_PITCH + 0.1, x_ns + 0.2, NS_TRACK[1])
     cuts("via", x_ns - 0.2, RES_Y + RES_PITCH + 0.1, x_ns + 0.2, RES_Y + RES_PITCH + 0.59, 0.055)
 
+    # ng decap, its own vss strip joined to the rail at the left edge, its gate row up to ng on met2
+    dec_cell = decap(layout)
+    top.insert(db.DCellInstArray(dec_cell.cell_index(), db.DTrans(N_X, DEC_Y), db.DVector(DEC_PITCH, 0), db.DVector(0, 0), DEC_COUNT, 1))
+    dec_end = N_X + (DEC_COUNT - 1) * DEC_PITCH + DEC_L + 2 * SD
+    rect("met1", 0, DEC_RAIL[0], dec_end + 0.5, DEC_RAIL[1])
+    canvas.tap_strip("p", 0.3, dec_end + 0.2, DEC_RAIL[0] + 0.45, DEC_RAIL[0] + 0.75)
+    rect("met1", 0, DEC_RAIL[0], 0.6, VSS_RAIL[1])
+    track(DEC_BUS, ng_x - 0.2, N_X + (DEC_COUNT - 1) * DEC_PITCH + SD + DEC_L / 2 + 0.13)
+    rect("met2", ng_x - 0.2, DEC_BUS - TRACK / 2, ng_x + 0.2, L_NG + TRACK / 2)
+
     # rails, taps and well
     rect("met1", 0, VSS_RAIL[0], width_total, VSS_RAIL[1])
     canvas.tap_strip("p", 0.3, width_total - 0.3, VSS_RAIL[0] + 0.45, VSS_RAIL[0] + 0.75)
@@ -262,7 +305,7 @@ def main():
     layout.write(out_path)
 
     # ns, from the farthest k source along its met2 track to the resistor's head
-    print(f"bias {width_total:.2f} x {HEIGHT:.2f} um")
+    print(f"bias {width_total:.2f} x {HEIGHT - DEC_RAIL[0]:.2f} um")
     for name, source in (("xmn_k1", ns_x[0]), ("xmn_k4", ns_x[-1])):
         run = abs(source - x_ns)
         ohms = strap_ohms(tech, {"via": 1}, "met2", run, NS_TRACK[1] - NS_TRACK[0]) + tech["cut"]["via"]
