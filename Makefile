@@ -28,6 +28,14 @@ build/extracted/dac_array_merged.spice: build/layout/dac_array.gds layout/merge_
 	signoff extract signoff/dac_array.toml -D merged= --to build/extracted/magic --out build/signoff/dac_array.magic
 	$(PYTHON) layout/merge_fingers.py build/extracted/magic/dac_array.spice $@
 
+# pass device leaf, drawn and printed with its straps; the merged pass device keeps the name xpass for the benches' probes
+layout: build/extracted/ldo_pass_merged.spice
+build/layout/ldo_pass.gds: layout/ldo_pass.py layout/shapes.py layout/straps.py
+	$(PYTHON_EXE) layout/ldo_pass.py $@
+build/extracted/ldo_pass_merged.spice: build/layout/ldo_pass.gds layout/merge_fingers.py cells/ldo_pass.spice
+	signoff extract signoff/ldo_pass.toml -D merged= --to build/extracted/magic --out build/signoff/ldo_pass.magic
+	$(PYTHON) layout/merge_fingers.py --name gate=xpass build/extracted/magic/ldo_pass.spice $@
+
 # whole circuit at tt on PRBS-9, with plots of the staircase and its spectrum
 main: build
 	signoff sim signoff/shaper.toml prbs9 --corner tt

@@ -20,9 +20,7 @@ xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=16000 l=0.5 nf=2000 ad=2320 as
 xoff_gd gate_drv en_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff_g gate en_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * rail discharge, about 1 mA from 1.2 V
+* The resistor is the kit's fixed-width 5.73 um model, the name that Magic extracts.
 xdis_n dis en_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdis_r vreg dis vss sky130_fd_pr__res_high_po w=5.73 l=17.4
-
-* wire estimates
-cw_gd gate_drv vss 50f
+xdis_r vreg dis vss sky130_fd_pr__res_high_po_5p73 l=17.4
 .ends ldo_pass

@@ -3,9 +3,10 @@
 Magic writes one MOS device a finger (1248 in the array), which slows every bench about
 fivefold. Fingers with the same model, L, gate, body and pair of channel nets become one
 device with W, nf, areas and perimeters summed. Resistors, capacitors and other lines pass
-through unchanged.
+through unchanged. Merged devices are numbered XM0, XM1 and so on; --name GATE=NAME gives the
+one device on gate net GATE the instance name NAME, so that benches can probe it.
 
-usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
+usage: python3 layout/merge_fingers.py [--name GATE=NAME ...] EXTRACTED.spice MERGED.spice
 """
 
 import re
@@ -40,7 +41,8 @@ def parse_mos(words):
     return words[1:5], words[5], params
 
 
-def merge(lines):
+def merge(lines, names=None):
+    names = names or {}
     groups = {}
     order = []
     out = []
@@ -71,6 +73,17 @@ def merge(lines):
             group["area"][net] = group["area"].get(net, 0.0) + area
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + perimeter
 
+    named = {}
+    for key in order:
+        gate = key[2]
+        if gate in names:
+            if gate in named:
+                raise ValueError(f"more than one merged device on gate {gate}, cannot name it {names[gate]}")
+            named[gate] = key
+    missing = [gate for gate in names if gate not in named]
+    if missing:
+        raise ValueError(f"no device on gate {', '.join(missing)} to name")
+
     merged = []
     for number, item in enumerate(out):
         if isinstance(item, str):
@@ -84,27 +97,41 @@ def merge(lines):
         else:
             ad, pd = group["area"][drain], group["perimeter"][drain]
             as_, ps = group["area"][source], group["perimeter"][source]
-        merged.append(f"XM{order.index(item)} {drain} {gate} {source} {body} {model} "
+        name = names[gate] if gate in names else f"XM{order.index(item)}"
+        merged.append(f"{name} {drain} {gate} {source} {body} {model} "
                       f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} "
                       f"w={group['w']:.6g} l={length:.6g} nf={group['nf']}")
     return merged
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit(__doc__.strip().splitlines()[-1])
-    with open(sys.argv[1]) as netlist:
+    usage = __doc__.strip().splitlines()[-1]
+    args = sys.argv[1:]
+    names = {}
+    while args and args[0] == "--name":
+        if len(args) < 2 or "=" not in args[1]:
+            sys.exit(usage)
+        gate, _, name = args[1].partition("=")
+        if not gate or not re.fullmatch(r"[Xx]\w+", name):
+            sys.exit(f"bad --name {args[1]}: give GATE=NAME with NAME starting with x")
+        names[gate] = name
+        args = args[2:]
+    if len(args) != 2:
+        sys.exit(usage)
+    source_path, merged_path = args
+    with open(source_path) as netlist:
         lines = netlist.readlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
-        sys.exit(f"{sys.argv[1]}: no .subckt line")
+        sys.exit(f"{source_path}: no .subckt line")
     try:
-        merged = merge(lines)
+        merged = merge(lines, names)
     except ValueError as error:
-        sys.exit(f"{sys.argv[1]}: {error}")
-    with open(sys.argv[2], "w") as netlist:
+        sys.exit(f"{source_path}: {error}")
+    with open(merged_path, "w") as netlist:
         netlist.write("* fingers merged by layout/merge_fingers.py\n" + "\n".join(merged) + "\n")
-    before = sum(1 for line in lines if line[:1] in "Xx" and MOS.search(line.split()[5] if len(line.split()) > 5 else ""))
-    after = sum(1 for line in merged if line.startswith("XM"))
+    def count(netlist):
+        return sum(1 for line in netlist if line[:1] in "Xx" and MOS.search(line.split()[5] if len(line.split()) > 5 else ""))
+    before, after = count(lines), count(merged)
     print(f"merged {before} MOS fingers into {after} devices")
 
 

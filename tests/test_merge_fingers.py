@@ -65,3 +65,31 @@ def test_garbled_netlist_fails(tmp_path):
     assert result.returncode != 0
     assert "2x" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_named_device_takes_its_name():
+    with open(os.path.join(CASES, "merge_fingers_small.spice")) as netlist:
+        lines = netlist.readlines()
+    plain = merge(lines)
+    named = merge(lines, {"vdd": "xpull"})
+    (line,) = [line for line in named if line.split()[0] == "xpull"]
+    assert line.split()[1:6] == ["y", "vdd", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
+    # every other line stays as it was
+    assert [text for text in named if text != line] == [text for text in plain if " vdd vss vss " not in text]
+    assert len(named) == len(plain)
+
+
+def test_naming_a_gate_with_two_devices_fails():
+    with open(os.path.join(CASES, "merge_fingers_small.spice")) as netlist:
+        lines = netlist.readlines()
+    with pytest.raises(ValueError, match="more than one"):
+        merge(lines, {"a": "xpass"})
+
+
+def test_naming_a_missing_gate_fails(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), "--name", "gate=xpass",
+                             os.path.join(CASES, "merge_fingers_small.spice"), str(tmp_path / "out.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "gate" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
