@@ -36,6 +36,14 @@ build/extracted/ldo_pass_merged.spice: build/layout/ldo_pass.gds layout/merge_fi
 	signoff extract signoff/ldo_pass.toml -D merged= --to build/extracted/magic --out build/signoff/ldo_pass.magic
 	$(PYTHON) layout/merge_fingers.py --name gate=xpass build/extracted/magic/ldo_pass.spice $@
 
+# decap leaf, 440 MIM-over-MOS cells and the vpd decap, each merged into one device of a kind
+layout: build/extracted/decap_merged.spice
+build/layout/decap.gds: layout/decap.py layout/shapes.py
+	$(PYTHON_EXE) layout/decap.py $@
+build/extracted/decap_merged.spice: build/layout/decap.gds layout/merge_fingers.py cells/decap.spice
+	signoff extract signoff/decap.toml -D merged= --to build/extracted/magic --out build/signoff/decap.magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/decap.spice $@
+
 # whole circuit at tt on PRBS-9, with plots of the staircase and its spectrum
 main: build
 	signoff sim signoff/shaper.toml prbs9 --corner tt

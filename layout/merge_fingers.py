@@ -3,8 +3,10 @@
 Magic writes one MOS device a finger (1248 in the array), which slows every bench about
 fivefold. Fingers with the same model, L, gate, body and pair of channel nets become one
 device with W, nf, areas and perimeters summed. Resistors, capacitors and other lines pass
-through unchanged. Merged devices are numbered XM0, XM1 and so on; --name GATE=NAME gives the
-one device on gate net GATE the instance name NAME, so that benches can probe it.
+through unchanged, except MIM capacitors: units of the same model, size and plates become one
+line with m set to their count. Merged devices are numbered XM0, XM1 and so on (XC0 and on for
+capacitors); --name GATE=NAME gives the one device on gate net GATE the instance name NAME, so
+that benches can probe it.
 
 usage: python3 layout/merge_fingers.py [--name GATE=NAME ...] EXTRACTED.spice MERGED.spice
 """
@@ -15,6 +17,7 @@ import sys
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$")
 
 
 def value(text):
@@ -46,10 +49,21 @@ def merge(lines, names=None):
     groups = {}
     order = []
     out = []
+    units = {}
     for line in lines:
         words = line.split()
         if not words or not words[0][0] in "Xx":
             out.append(line.rstrip("\n"))
+            continue
+        if len(words) >= 4 and MIM.match(words[3]):
+            params = dict(word.lower().partition("=")[::2] for word in words[4:])
+            if "w" not in params or "l" not in params or "" in params.values():
+                raise ValueError(f"{words[0]} has no w or l")
+            key = ("mim", words[3], words[1], words[2], round(value(params["w"]), 6), round(value(params["l"]), 6))
+            if key not in units:
+                units[key] = 0
+                out.append(key)
+            units[key] += 1
             continue
         device = parse_mos(words)
         if device is None:
@@ -85,9 +99,14 @@ def merge(lines, names=None):
         raise ValueError(f"no device on gate {', '.join(missing)} to name")
 
     merged = []
+    capacitors = [item for item in out if isinstance(item, tuple) and item[0] == "mim"]
     for number, item in enumerate(out):
         if isinstance(item, str):
             merged.append(item)
+            continue
+        if item[0] == "mim":
+            _, model, top, bottom, width, length = item
+            merged.append(f"XC{capacitors.index(item)} {top} {bottom} {model} w={width:.6g} l={length:.6g} m={units[item]}")
             continue
         model, length, gate, body, _ = item
         group = groups[item]

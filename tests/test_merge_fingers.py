@@ -93,3 +93,21 @@ def test_naming_a_missing_gate_fails(tmp_path):
     assert result.returncode != 0
     assert "gate" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_mim_units_become_one_line_each():
+    with open(os.path.join(CASES, "merge_fingers_mim.spice")) as netlist:
+        merged = merge(netlist.readlines())
+    mims = [line for line in merged if "cap_mim" in line]
+    assert mims == ["XC0 top bot sky130_fd_pr__cap_mim_m3_1 w=14.04 l=11.8 m=2",
+                    "XC1 bot top sky130_fd_pr__cap_mim_m3_2 w=14.04 l=11.8 m=2",
+                    "XC2 top bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1"]
+    (nfet,) = [item for item in devices(merged).values()]
+    assert nfet[1]["w"] == pytest.approx(20)
+    assert "C0 top bot 1p" in merged
+
+
+def test_mim_without_length_fails():
+    with open(os.path.join(CASES, "merge_fingers_mim_garbled.spice")) as netlist:
+        with pytest.raises(ValueError, match="X0"):
+            merge(netlist.readlines())
