@@ -1,7 +1,7 @@
 Floorplan of the decap
 ======================
 
-The decap leaf (``decap``) holds the regulated rail's decoupling, 292 pF of MIM stacked over 750 pF of thin-oxide MOS capacitance, and the pre-drivers' rail vpd, fed from vreg through 4.8 ohm of res_generic_po with 210 pF of MOS capacitance of its own. It is drawn by ``layout/decap.py`` into ``build/layout/decap.gds`` (``make layout``). The leaf is 463.5 x 369.5 um, 171,263 um2.
+The decap leaf (``decap``) holds the regulated rail's decoupling, 292 pF of MIM stacked over 750 pF of thin-oxide MOS capacitance, and the pre-drivers' rail vpd, fed from vreg through 4.8 ohm of res_generic_po with 210 pF of MOS capacitance of its own. It is drawn by ``layout/decap.py`` into ``build/layout/decap.gds`` (``make layout``). The leaf is 465.5 x 369.5 um, 172,002 um2.
 
 Decap cell
 ----------
@@ -67,7 +67,7 @@ The schematic keeps the MOS as one device (with 10 um fingers in place of 5 um, 
 Pre-drivers' rail
 -----------------
 
-The vpd decap is a second cell of the same width, 15.5 um tall, with four fingers of W 12.5 um at L 5 um and its gate strap on met1 and met2 along the whole cell, placed 100 times in 20 columns and 5 rows below the vreg array (444 x 77.5 um). The schematic's vpd MOS has 12.5 um fingers, so nf is 400. Each row's gate strap (vpd) ends in a met2 strap on the right, and each row's vss bus in the left vss strap. The resistor (res_generic_po) is 20 um wide and 2 um long between heads 2 um long, each with five contact columns, beside the vpd strap, and its vreg head reaches the met5 plane through a via stack. The contacts add to its 4.8 ohm, and capacitance-only extraction leaves them out; they were not estimated.
+The vpd decap is a second cell of the same width, 15.5 um tall, with four fingers of W 12.5 um at L 5 um and its gate strap on met1 and met2 along the whole cell, placed 100 times in 20 columns and 5 rows below the vreg array (444 x 77.5 um). The schematic's vpd MOS has 12.5 um fingers, so nf is 400. Each row's gate strap (vpd) ends in a met2 strap on the right, and each row's vss bus in the left vss strap. The resistor (res_generic_po) is 20 um wide and 2 um long between heads 3 um long, beside the vpd strap, and its vreg head reaches the met5 plane through a via stack. The kit's model holds only the body (0.1 square, 4.82 ohm), and capacitance-only extraction leaves the contacts out. Each head carries eight contact columns, 464 poly contacts at 152 ohm, so the heads add 0.66 ohm and the feed is 5.48 ohm, about 14% above the schematic's. The script prints this figure. We kept the body at the schematic's size, because shortening it to absorb the contacts would leave the simulated feed below the drawn one.
 
 Straps and currents
 -------------------

@@ -43,7 +43,9 @@ STRAP_GAP = 1.1     # met3 of the strap keeps 1.34 um from the nearest MIM
 TOP_STACK = (0.5, 6.0)
 RES_W = 20.0
 RES_L = 2.0
-RES_HEAD = 2.0
+RES_HEAD = 3.0
+POLY_SHEET = 48.2     # ohm/sq, res_generic_po
+POLY_CONTACT = 152.0  # ohm, one licon on poly, from Magic's extraction values
 
 PORTS = ["vss", "vreg", "vpd"]
 
@@ -121,23 +123,34 @@ def mim_stack(canvas):
 
 
 def resistor(canvas, x0, y0):
-    """res_generic_po across its width, a contact column on each head; returns the head boxes."""
+    """res_generic_po across its width, eight contact columns on each head; returns the head boxes
+    and the contacts on one head."""
     rect = canvas.rect
     length = 2 * RES_HEAD + RES_L
     rect("poly", x0, y0, x0 + length, y0 + RES_W)
     rect("polyres", x0 + RES_HEAD, y0, x0 + RES_HEAD + RES_L, y0 + RES_W)
     heads = []
+    contacts = 0
     for head in (x0, x0 + RES_HEAD + RES_L):
         box = (head, y0, head + RES_HEAD, y0 + RES_W)
-        low, high = canvas.cut_column("licon", head + RES_HEAD / 2, y0 + 0.2, y0 + RES_W - 0.2, 0.17)
-        for dx in (-0.68, -0.34, 0.34, 0.68):
-            canvas.cut_column("licon", head + RES_HEAD / 2 + dx, y0 + 0.2, y0 + RES_W - 0.2, 0.17)
+        contacts = 0
+        for column in range(8):
+            xc = head + RES_HEAD / 2 + (column - 3.5) * 0.34
+            low, high = canvas.cut_column("licon", xc, y0 + 0.2, y0 + RES_W - 0.2, 0.17)
+            contacts += round((high - low + 0.17) / 0.34)
         rect("npc", head + 0.1, y0 + 0.1, head + RES_HEAD - 0.1, y0 + RES_W - 0.1)
         rect("li1", head + 0.15, y0 + 0.1, head + RES_HEAD - 0.15, y0 + RES_W - 0.1)
         canvas.cuts("mcon", head + 0.15, y0 + 0.1, head + RES_HEAD - 0.15, y0 + RES_W - 0.1, 0.03)
         rect("met1", head + 0.1, y0 + 0.05, head + RES_HEAD - 0.1, y0 + RES_W - 0.05)
         heads.append(box)
-    return heads
+    return heads, contacts
+
+
+def feed_ohms(sheet, length, width, contact, contacts):
+    """Body of the feed resistor and the poly contacts of both its heads."""
+    if width <= 0 or contacts < 1:
+        raise ValueError(f"bad resistor: {width} um wide, {contacts} contacts a head")
+    return sheet * length / width + 2 * contact / contacts
 
 
 def main():
@@ -197,7 +210,7 @@ def main():
     # feed resistor from the met5 plane to the vpd strap
     res_x = vpd_strap[1] + 2.0
     res_y = -1.5 - RES_W
-    heads = resistor(canvas, res_x, res_y)
+    heads, contacts = resistor(canvas, res_x, res_y)
     vpd_head, vreg_head = heads
     rect("met2", vpd_strap[0], res_y, vpd_head[2] - 0.1, res_y + RES_W)
     cuts("via", vpd_head[0] + 0.1, res_y + 0.05, vpd_head[2] - 0.1, res_y + RES_W - 0.05)
@@ -227,6 +240,9 @@ def main():
           f"via3 {mim_cuts['via3']}, via4 {mim_cuts['via4']} a cell")
     print(f"MOS gate on vreg {cells * VREG_FINGERS * VREG_W * VREG_L:.0f} um2, "
           f"on vpd {COLUMNS * VPD_ROWS * VPD_FINGERS * VPD_W * VPD_L:.0f} um2")
+    body = POLY_SHEET * RES_L / RES_W
+    print(f"vpd feed {feed_ohms(POLY_SHEET, RES_L, RES_W, POLY_CONTACT, contacts):.2f} ohm: body {body:.2f} ohm, "
+          f"{contacts} contacts a head")
 
 
 if __name__ == "__main__":

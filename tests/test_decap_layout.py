@@ -43,3 +43,14 @@ def test_schematic_keeps_the_planned_mim_area():
     areas = schematic_areas()
     assert areas["xdecap_m1"] == pytest.approx(270 * 270, rel=1e-3)
     assert areas["xdecap_m1"] != pytest.approx(2 * 270 * 270, rel=1e-3)
+
+
+def test_feed_resistor_of_known_contacts():
+    sys.path.insert(0, os.path.join(ROOT, "layout"))
+    klayout = pytest.importorskip("klayout.db")
+    assert klayout
+    from layout.decap import feed_ohms
+    # 0.1 square at 48.2 ohm/sq, and two heads of 100 contacts at 152 ohm
+    assert feed_ohms(48.2, 2.0, 20.0, 152.0, 100) == pytest.approx(4.82 + 3.04, rel=1e-6)
+    with pytest.raises(ValueError):
+        feed_ohms(48.2, 2.0, 20.0, 152.0, 0)
