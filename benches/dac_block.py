@@ -68,7 +68,7 @@ def input_points(name):
 
 
 def retiming_flops(netlist, pins):
-    """Kit cell of the flop that drives each pre-driver input in the synthesised logic."""
+    """Kit cells of the flop, and of the buffer behind it if any, that drive each pre-driver input."""
     lines = []
     with open(netlist) as handle:
         for line in handle:
@@ -76,29 +76,56 @@ def retiming_flops(netlist, pins):
                 lines[-1] += " " + line[1:]
             else:
                 lines.append(line)
-    flops = {}
+
+    # driving cell of each net, by the output pin of a flop (Q) or a buffer (X)
+    drivers = {}
     for line in lines:
         fields = line.split()
         if len(fields) < 3 or not fields[0].lower().startswith("x"):
             continue
         cell, nets = fields[-1], fields[1:-1]
-        if "Q" not in pins.get(cell, ()) or len(nets) != len(pins[cell]):
+        if cell not in pins or len(nets) != len(pins[cell]):
             continue
-        output = nets[pins[cell].index("Q")].removeprefix("unit_")
-        if output in bench.UNIT_NAMES:
-            flops[output] = cell
+        for pin in ("Q", "X"):
+            if pin in pins[cell]:
+                drivers[nets[pins[cell].index(pin)]] = (cell, pin, nets)
+
+    flops = {}
+    for name in bench.UNIT_NAMES:
+        found = drivers.get(f"unit_{name}") or drivers.get(name)
+        if found and found[1] == "X":
+            buffer, _, nets = found
+            found = drivers.get(nets[pins[buffer].index("A")])
+            if found and found[1] == "Q":
+                flops[name] = (found[0], buffer)
+        elif found:
+            flops[name] = (found[0], None)
     missing = [name for name in bench.UNIT_NAMES if name not in flops]
     if missing:
         raise ValueError(f"{netlist}: no flop drives {', '.join(missing)}")
     return flops
 
 
-def flop_instance(name, cell, pins):
-    nets = dict(FLOP_PINS, D=f"d_{name}", Q=name, Q_N=f"q_n_{name}")
+def flop_instance(name, cell, pins, output=None):
+    nets = dict(FLOP_PINS, D=f"d_{name}", Q=output or name, Q_N=f"q_n_{name}")
     unknown = [pin for pin in pins if pin not in nets]
     if unknown:
         raise ValueError(f"{cell}: no bench net for pin {', '.join(unknown)}")
     return f"xflop_{name} " + " ".join(nets[pin] for pin in pins) + f" {cell}"
+
+
+def buffer_instance(name, cell, pins):
+    nets = dict(FLOP_PINS, A=f"q_{name}", X=name)
+    unknown = [pin for pin in pins if pin not in nets]
+    if unknown:
+        raise ValueError(f"{cell}: no bench net for pin {', '.join(unknown)}")
+    return f"xbuffer_{name} " + " ".join(nets[pin] for pin in pins) + f" {cell}"
+
+
+def stage_instances(name, flop, buffer, pins):
+    if buffer is None:
+        return [flop_instance(name, flop, pins[flop])]
+    return [flop_instance(name, flop, pins[flop], f"q_{name}"), buffer_instance(name, buffer, pins[buffer])]
 
 
 def block_deck(env, rail, pd_rail):
@@ -133,7 +160,7 @@ def block_deck(env, rail, pd_rail):
         lines += [
             pwl_source(f"vd_{name}", f"d_{name}_source", input_points(name)),
             f"rd_{name} d_{name}_source d_{name} 50",
-            flop_instance(name, flops[name], pins[flops[name]]),
+            *stage_instances(name, *flops[name], pins),
             f"cwire_{name} {name} 0 15f",
             f"xpre_{name} vpd 0 {name} gate_{name} predriver",
             f"cwire_gate_{name} gate_{name} 0 5f",

@@ -288,3 +288,53 @@ The signed-off design was read again as at a design review and run on a clean cl
      - misses the CI time aim
      - The whole-circuit benches, the flow and the spectrum bench are listed first in ``signoff/shaper.toml``, and ``make signoff`` starts the models configuration on six cores at once while the other configurations share the remaining two.
      - CI wall time and the longest single run in the README.
+
+Review of the core's floorplans
+-------------------------------
+
+Before each leaf of the rest of the core was drawn, its floorplan was read by a reviewer who had no part in the design and had only the specification, the plan and the floorplan. The reviewer worked the cases by hand calculation and small ngspice runs of the kit's devices in scratch decks. Each leaf's floorplan note under ``doc/`` gives the drawing as built. Figures in the fix column come from the leaf's own configuration on its extracted layout unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Pre-driver: its row drove the input from an ideal source with 100 ps edges, while a dfbbp_1 on vdd gives 490 ps rising and 119 ps falling edges at ss_cold, and the flop's own rise-fall split (52 to 353 ps over the corners) is above 30 ps everywhere, so no fixed pre-driver skew can cancel it.
+     - misses a budget
+     - The row drives the input through a kit buffer on vdd and the 15 fF wire, with vpd at each corner's trimmed rail and ss_hot added, and limits the cell's own rise less fall to 20 ps (5 to 15 ps in magnitude over the four corners). The path from the clock pin is measured in the dac_block bench with the drawn pre-driver and the logic's dfbbp_1; the flop's split is what remains of the plan's 30 ps budget and is written up as a failure with the model's cost.
+     - predriver row (``signoff/predriver.toml``); like and unlike edge skews of the dac_block bench.
+   * - Bias: the row had no mismatch run, and a 40-sample kit run of the listed devices gives 9.54 uA with 7% sigma, about 21% at 3 sigma, shared by both outputs.
+     - hides a risk
+     - Both output rows run 30 seeds at every corner, with limits of 5.4 to 19.9 uA taken from regulator runs at both ends of the range (1.85 us settling at 5.43 uA, ss_cold; 55.9 degrees at 19.96 uA, ff_hot). The lowest extracted seed is 0.1 uA above the low limit at ss_cold. The drawn mirror also coupled about 14 fF of vdd into ng, which cost up to 2 dB of the regulator's supply rejection, so ng got a 1.3 pF MOS decap.
+     - bias rows (``signoff/bias.toml``); the regulator's ripple and stability rows.
+   * - Error amplifier: the second stage's drive nets met their trunks through one via2, 11 times the kit's limit at 1.5 mA and 125 C, with about 9 Ohm of source strap that capacitance-only extraction does not see.
+     - breaks electromigration
+     - Arrays of 35 via2 where each drive track meets its trunk, 80 vias and 270 contacts on gate_drv, and the drive placed beside its trunks; the script prints 0.84 Ohm on vss and 0.74 Ohm on gate_drv with their cut counts.
+     - printed straps and their test (``tests/test_ldo_amp_straps.py``).
+   * - Error amplifier: the offset's mismatch is 1.65 mV sigma by hand, not the floorplan's 3 mV at 3 sigma, and the row had no mismatch run; ss_hot was missing.
+     - hides a risk
+     - The offset row runs 30 seeds at tt, ss_cold, ss_hot and ff_hot against 6 mV on mean plus and minus 3 sigma; the worst is -4.06 mV (tt) with 1.3 mV sigma.
+     - amp_offset row (``signoff/ldo_amp.toml``).
+   * - Pass device: each row's gate poly bar was contacted at one end only, about 1.75 kOhm into 0.46 pF (0.8 ns), which capacitance-only extraction hides and which costs about 0.1 degree of phase for every MHz of the inner loop's crossover, against 1.3 degrees between the signed-off margin and the plan's 55.
+     - costs margin
+     - Every gate bar is contacted under every source and drain below an li1 and met1 strap of about 7 Ohm, and the drains reach their buses on met2 (``doc/failures/layout_pass_gate_bar.rst``).
+     - pass_margin row (``signoff/ldo_pass.toml``, 152.9 mV at ss_hot against 146 mV); the phase-margin row on the extracted core.
+   * - Pass device: the feedback sense point exists only as a label, because the level above has no layout.
+     - estimate
+     - The vreg pin at the middle of the vreg plate's lower edge is the sense point, and the floorplan note says that the level above takes the divider's top from it by a strap of its own (0.5 Ohm at 12 mA is 6 mV, which the trim removes).
+     - the dc bench's trimmed swing.
+   * - Decap: the drawn MOS gives 683 pF, not the plan's 750 pF, so vreg has 982 pF (927 pF at the worst crossing) against 1.04 nF, and rail ripple would reach 2.12 mV against the plan's 2.0 mV.
+     - misses a budget
+     - Not changed. The signed-off schematic already held this gate area (974.5 pF at tt, 936.9 pF at ff_hot on its schematic), so the plan's 750 pF was an estimate; the drawn decap gives 1013.9 pF at tt and 971.8 pF at ff_hot with its planes. The ripple row is judged on the extracted core.
+     - decap_vreg row (``signoff/decap.toml``, at least 927 pF); the ripple row.
+   * - Decap: the vpd feed resistor's contacts add about 2.6 Ohm a head to its 4.8 Ohm body, which neither the model nor capacitance-only extraction holds.
+     - costs margin
+     - Eight contact columns a head bring the contacts to 0.66 Ohm, 5.48 Ohm in all, which the script prints (``doc/failures/layout_vpd_feed_contacts.rst``); the body keeps the schematic's size, so the simulated feed is 0.7 Ohm below the drawn one.
+     - printed resistance and its test (``tests/test_decap_layout.py``).
+   * - Decap: with five floorplans in, the leaves already sum to 0.251 mm2, over the plan's 0.25 mm2 for the core.
+     - misses a budget
+     - Not changed; the decap's area is set by the gate and MIM area that the signed-off schematic holds. The drawn core's area is given leaf by leaf in the README and the datasheet.
+     - the README's area table.

@@ -138,13 +138,18 @@ module retime_flop #(
     // Every retiming flop is the one kit cell with both set and reset, the
     // unused pin tied off, so that the P and N units share one clock-to-output
     // delay. Synthesis would otherwise pick a reset flop for one side and a set
-    // flop for the other.
+    // flop for the other. The flop's weak output rises much later than it falls
+    // into the wire and pre-driver, so a buffer drives them, and the flop sees
+    // only the buffer's input.
+    logic state;
+
     sky130_fd_sc_hd__dfbbp_1 flop (
         .CLK(clk), .D(d),
         .RESET_B(RESET ? 1'b1 : reset_n),
         .SET_B(RESET ? reset_n : 1'b1),
-        .Q(q), .Q_N()
+        .Q(state), .Q_N()
     );
+    sky130_fd_sc_hd__buf_2 driver (.A(state), .X(q));
 `else
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) q <= RESET;

@@ -12,6 +12,7 @@ CONSTANTS = {"0": "vss", "1": "vdd"}
 SEQUENTIAL = re.compile(r"__(df|dl|edf|sdf|sdl)")
 LATCH = re.compile(r"__(dl|sdl)")
 TIE = re.compile(r"__conb_")
+BUFFER = re.compile(r"__buf_\d+$")
 
 
 class NetlistError(ValueError):
@@ -118,8 +119,8 @@ def net_of(bits, names, where):
 
 
 def check_structure(module, max_depth):
-    """No latch, registered outputs that drive nothing else, and at most
-    max_depth gates between sequential cells."""
+    """No latch, registered outputs (a flop, or a buffer on a flop of its own) that
+    drive nothing else, and at most max_depth gates between sequential cells."""
     cells = module["cells"]
     drivers, loads = {}, {}
     for name, cell in cells.items():
@@ -167,7 +168,16 @@ def check_structure(module, max_depth):
             continue
         for bit in info["bits"]:
             driver = drivers.get(bit)
-            if driver is None or not SEQUENTIAL.search(cells[driver]["type"]):
+            if driver is not None and BUFFER.search(cells[driver]["type"]):
+                # a buffer behind the flop, which must drive that buffer alone
+                flop_bit = cells[driver]["connections"]["A"][0]
+                flop = drivers.get(flop_bit)
+                if flop is None or not SEQUENTIAL.search(cells[flop]["type"]):
+                    raise NetlistError(f"output {port} bit {bit} is not driven by a flop")
+                if loads.get(flop_bit) != [driver]:
+                    raise NetlistError(f"flop {flop} of output {port} bit {bit} also drives "
+                                       f"{[name for name in loads[flop_bit] if name != driver]}")
+            elif driver is None or not SEQUENTIAL.search(cells[driver]["type"]):
                 raise NetlistError(f"output {port} bit {bit} is not driven by a flop")
             if loads.get(bit):
                 raise NetlistError(f"output {port} bit {bit} also drives {loads[bit]}")

@@ -18,10 +18,32 @@ def kit():
 
 def test_flop_of_each_unit():
     flops = dac_block.retiming_flops(CASES / "dac_block_retiming.spice", kit())
-    assert flops["p3"] == "sky130_fd_sc_hd__dfrtp_1"
-    assert flops["n5"] == "sky130_fd_sc_hd__dfstp_1"
-    assert flops["bal1"] == "sky130_fd_sc_hd__dfstp_1"
+    assert flops["p3"] == ("sky130_fd_sc_hd__dfrtp_1", None)
+    assert flops["n5"] == ("sky130_fd_sc_hd__dfstp_1", None)
+    assert flops["bal1"] == ("sky130_fd_sc_hd__dfstp_1", None)
     assert len(flops) == 14
+
+
+def test_flop_behind_a_buffer():
+    flops = dac_block.retiming_flops(CASES / "dac_block_retiming_buffered.spice", kit())
+    assert flops["p0"] == ("sky130_fd_sc_hd__dfbbp_1", "sky130_fd_sc_hd__buf_2")
+    assert flops["bal1"] == ("sky130_fd_sc_hd__dfbbp_1", "sky130_fd_sc_hd__buf_2")
+    assert len(flops) == 14
+
+
+def test_buffer_on_a_gate_is_no_flop(tmp_path):
+    text = (CASES / "dac_block_retiming_buffered.spice").read_text()
+    netlist = tmp_path / "gated.spice"
+    netlist.write_text(text.replace("Xdrive_n2 q_n2 ", "Xdrive_n2 d "))
+    with pytest.raises(ValueError, match="n2"):
+        dac_block.retiming_flops(netlist, kit())
+
+
+def test_stage_with_a_buffer():
+    pins = kit()
+    lines = dac_block.stage_instances("n1", "sky130_fd_sc_hd__dfbbp_1", "sky130_fd_sc_hd__buf_2", pins)
+    assert lines == ["xflop_n1 clock_tree d_n1 vdd vdd 0 0 vdd vdd q_n1 q_n_n1 sky130_fd_sc_hd__dfbbp_1",
+                     "xbuffer_n1 q_n1 0 0 vdd vdd n1 sky130_fd_sc_hd__buf_2"]
 
 
 def test_missing_flop_fails(tmp_path):

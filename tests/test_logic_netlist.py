@@ -100,3 +100,30 @@ def test_latch_fails():
     module["cells"]["flop1"]["type"] = "sky130_fd_sc_hd__dlxtp_1"
     with pytest.raises(NetlistError, match="latch"):
         logic_to_spice.check_structure(module, 1)
+
+
+def buffered():
+    module, _ = small()
+    module = copy.deepcopy(module)
+    module["cells"]["flop1"]["connections"]["Q"] = [9]
+    module["cells"]["driver"] = {"type": "sky130_fd_sc_hd__buf_2", "connections": {"A": [9], "X": [7]},
+                                 "port_directions": {"A": "input", "X": "output"}}
+    return module
+
+
+def test_output_through_a_buffer_on_its_own_flop():
+    logic_to_spice.check_structure(buffered(), 1)
+
+
+def test_buffer_on_a_gate_fails():
+    module = buffered()
+    module["cells"]["driver"]["connections"]["A"] = [5]
+    with pytest.raises(NetlistError, match="not driven by a flop"):
+        logic_to_spice.check_structure(module, 1)
+
+
+def test_flop_behind_a_buffer_that_drives_more_fails():
+    module = buffered()
+    module["cells"]["inv"]["connections"]["A"] = [9]
+    with pytest.raises(NetlistError, match="flop1 of output q bit 7 also drives"):
+        logic_to_spice.check_structure(module, 1)
