@@ -25,7 +25,7 @@ def schematic_areas():
 def test_drawn_areas_match_the_schematic(tmp_path):
     python = os.environ.get("PYTHON_EXE", sys.executable)
     result = subprocess.run([python, os.path.join(ROOT, "layout", "decap.py"), str(tmp_path / "decap.gds")],
-                            capture_output=True, text=True, check=True)
+                            capture_output=True, text=True, check=True, timeout=120)
     mim = float(re.search(r"= ([0-9.]+) um2; via3", result.stdout).group(1))
     vreg = float(re.search(r"MOS gate on vreg ([0-9.]+) um2", result.stdout).group(1))
     vpd = float(re.search(r"on vpd ([0-9.]+) um2", result.stdout).group(1))

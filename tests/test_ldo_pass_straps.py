@@ -43,7 +43,7 @@ def test_path_without_lanes_fails(tech):
 def test_drawn_vdd_strap_against_hand_figure(tmp_path):
     python = os.environ.get("PYTHON_EXE", sys.executable)
     result = subprocess.run([python, os.path.join(ROOT, "layout", "ldo_pass.py"), str(tmp_path / "ldo_pass.gds")],
-                            capture_output=True, text=True, check=True)
+                            capture_output=True, text=True, check=True, timeout=120)
     ohms = float(re.search(r"vdd to pass device ([0-9.]+) ohm", result.stdout).group(1))
     # met5 plate 56.2 um down over 200.2 um, 10 lanes of 175 via4, 46.4 um of 8.7 um met4 lane,
     # then 50 cells of 204 via, 123 via2 and 57 via3 on the source bus

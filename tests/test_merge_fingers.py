@@ -61,7 +61,7 @@ def test_suffixes():
 def test_garbled_netlist_fails(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"),
                              os.path.join(CASES, "merge_fingers_garbled.spice"), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "2x" in result.stderr
     assert not (tmp_path / "out.spice").exists()
@@ -89,7 +89,7 @@ def test_naming_a_gate_with_two_devices_fails():
 def test_naming_a_missing_gate_fails(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), "--name", "gate=xpass",
                              os.path.join(CASES, "merge_fingers_small.spice"), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "gate" in result.stderr
     assert not (tmp_path / "out.spice").exists()
