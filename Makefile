@@ -28,6 +28,14 @@ build/extracted/dac_array_merged.spice: build/layout/dac_array.gds layout/merge_
 	signoff extract signoff/dac_array.toml -D merged= --to build/extracted/magic --out build/signoff/dac_array.magic
 	$(PYTHON) layout/merge_fingers.py build/extracted/magic/dac_array.spice $@
 
+# feedback divider, drawn with its straps printed, then extracted and merged like the array
+layout: build/extracted/ldo_divider_merged.spice
+build/layout/ldo_divider.gds: layout/ldo_divider.py layout/shapes.py layout/straps.py
+	$(PYTHON_EXE) layout/ldo_divider.py $@
+build/extracted/ldo_divider_merged.spice: build/layout/ldo_divider.gds layout/merge_fingers.py cells/ldo_divider.spice
+	signoff extract signoff/ldo_divider.toml -D merged= --to build/extracted/magic --out build/signoff/ldo_divider.magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/ldo_divider.spice $@
+
 # whole circuit at tt on PRBS-9, with plots of the staircase and its spectrum
 main: build
 	signoff sim signoff/shaper.toml prbs9 --corner tt

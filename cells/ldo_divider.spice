@@ -28,7 +28,9 @@ xtbuf4_p trim4_t trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * The contact heads carry no temperature coefficient, so every piece keeps its head share small
 * and the ends are wide. Tap steps are 10 um wide (head share 18%), the ends 2.85 um wide and
 * long, which holds the ratio within 0.1% over corners and gives 0.09% sigma for each end.
-xrtop vreg tap0 vss sky130_fd_pr__res_high_po w=2.85 l=188.01
+* The ends are 3.0 um wide rather than 2.85 um, because Magic extracts a 2.85 um body as the
+* fixed-width res_high_po_2p85, another model; their lengths keep the resistance at 27 C.
+xrtop vreg tap0 vss sky130_fd_pr__res_high_po w=3.0 l=197.97
 xrtap0 tap0 tap1 vss sky130_fd_pr__res_high_po w=10 l=6.09
 xrtap1 tap1 tap2 vss sky130_fd_pr__res_high_po w=10 l=5.97
 xrtap2 tap2 tap3 vss sky130_fd_pr__res_high_po w=10 l=5.85
@@ -60,7 +62,15 @@ xrtap27 tap27 tap28 vss sky130_fd_pr__res_high_po w=10 l=3.59
 xrtap28 tap28 tap29 vss sky130_fd_pr__res_high_po w=10 l=3.53
 xrtap29 tap29 tap30 vss sky130_fd_pr__res_high_po w=10 l=3.46
 xrtap30 tap30 tap31 vss sky130_fd_pr__res_high_po w=10 l=3.40
-xrbot tap31 vss vss sky130_fd_pr__res_high_po w=2.85 l=195.74
+xrbot tap31 vss vss sky130_fd_pr__res_high_po w=3.0 l=206.11
+
+* dummies beside the ends and at both ends of the two tap rows
+xrdummy_top vss vss vss sky130_fd_pr__res_high_po w=3.0 l=197.97
+xrdummy_bottom vss vss vss sky130_fd_pr__res_high_po w=3.0 l=206.11
+xrdummy_a0 vss vss vss sky130_fd_pr__res_high_po w=10 l=4.0
+xrdummy_a1 vss vss vss sky130_fd_pr__res_high_po w=10 l=4.0
+xrdummy_b0 vss vss vss sky130_fd_pr__res_high_po w=10 l=4.0
+xrdummy_b1 vss vss vss sky130_fd_pr__res_high_po w=10 l=4.0
 
 * tap tree, trim0 at the leaves
 * minimum switches, since they carry no DC current
@@ -192,7 +202,4 @@ xtg4_0an sel3_0 trim4_b fb_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xtg4_0ap sel3_0 trim4_t fb_tap vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtg4_0bn sel3_1 trim4_t fb_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtg4_0bp sel3_1 trim4_b fb_tap vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-cw_tap fb_tap vss 20f
 .ends ldo_divider
