@@ -6,7 +6,7 @@ The feedback divider (``ldo_divider``) is drawn by ``layout/ldo_divider.py`` int
 Resistor string
 ---------------
 
-Every piece of the string is the generic ``sky130_fd_pr__res_high_po`` with current running along x, so the whole string has one resistor kind and one orientation. The tap segments keep the lengths of the schematic (3.40 to 6.09 um, the non-binary steps of the trim law) and one width of 10 um. The two end resistors stay long and narrow, because wide ends load the feedback node (see the failure note on the divider segments). Their width moves from 2.85 um to 3.0 um, because Magic extracts a 2.85 um body as the fixed-width model ``res_high_po_2p85``, a different kind with its own head and voltage terms. At 3.0 um the top resistor becomes 197.97 um and the bottom one 206.11 um long, which keeps both within 0.01% of their 27 C values and the ratios of the schematic.
+Every piece of the string is the generic ``sky130_fd_pr__res_high_po`` with current running along x, so the whole string has one resistor kind and one orientation. The tap segments keep the lengths of the schematic (3.40 to 6.09 um, the non-binary steps of the trim law) and one width of 10 um. The two end resistors stay long and narrow, because wide ends load the feedback node (failure note "Wide divider segments load the feedback node"). Their width moves from 2.85 um to 3.0 um, because Magic extracts a 2.85 um body as the fixed-width model ``res_high_po_2p85``, a different kind with its own head and voltage terms. At 3.0 um the top resistor becomes 197.97 um and the bottom one 206.11 um long, which keeps both within 0.01% of their 27 C values and the ratios of the schematic.
 
 The rows, from the top of the block down:
 
