@@ -135,6 +135,9 @@ RUN ?= local run of commit $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON_EXE) scripts/datasheet.py --build build --run "$(RUN)" --output doc/datasheet.rst
 	$(PYTHON) scripts/plot_datasheet.py --build build --run "$(RUN)" --output doc/plots/
+	for leaf in predriver bias ldo_amp ldo_divider ldo_pass decap; do \
+	  $(PYTHON) scripts/plot_layout.py build/layout/$$leaf.gds doc/plots/$${leaf}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

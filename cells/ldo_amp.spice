@@ -51,11 +51,11 @@ xcasc_o o1 vcas no vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=
 * 9.1 pF, outer crossover 1.1 to 2.4 MHz at 4 mA
 * top plate on md, so that the bottom plate's capacitance to the substrate lands on vreg
 xcc md vreg sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
-* 2.5k and 16.7 pF from o1 to vss, zero near 3.8 MHz
-* The 2.5k sets the gain of the inner loop through Cc, which crosses over at 12 to 16 MHz
+* 2.75k and 16.7 pF from o1 to vss, zero near 3.5 MHz
+* The 2.75k sets the gain of the inner loop through Cc, which crosses over at 12 to 16 MHz
 * at 14 mA. The resistor sits on the o1 side, so that the start-up current into c1z leaves no
 * step on o1 when it stops.
-xc1_r o1 c1z vss sky130_fd_pr__res_high_po w=0.69 l=4.2
+xc1_r o1 c1z vss sky130_fd_pr__res_high_po w=0.69 l=4.62
 xc1 c1z vss sky130_fd_pr__cap_mim_m3_1 w=91.3 l=91.3
 
 * start-up aid

@@ -20,7 +20,7 @@ RING_BELOW = (-1.5, -1.0)   # tap strips along each row, from the diffusion's bo
 RING_ABOVE = (0.4, 0.9)
 RES_W = 0.69
 RES_HEAD = 2.16
-RES_BODY = 4.04     # Magic reports l = body + 0.16
+RES_BODY = 4.46     # Magic reports l = body + 0.16
 
 TRACK_W, HEAVY_TRACK_W, TRACK_GAP = 0.5, 2.8, 0.3
 TRUNK_W, HEAVY_TRUNK_W, TRUNK_GAP = 0.6, 2.0, 0.5
