@@ -280,6 +280,10 @@ The signed-off design was read again as at a design review and run on a clean cl
      - breaks the reset test
      - The reset stays asynchronous with the same code. Each of the fourteen retiming flops is the kit's dfbbp_1, instantiated in ``retime_flop`` under SYNTHESIS with the unused pin tied high, so the project's synthesis and the flow's both map all fourteen to one cell with one load (a pre-driver input and its wire). The two second-stage reset flops moved to a module of their own.
      - logic bench and reset test on the RTL and on the gate netlist; the flow's rows, with logic_retiming_flops counting fourteen dfbbp_1 in the routed netlist.
+   * - The skew budget must name which skew: the split between a P unit and its N complement is common mode (54 ps costs 0.008 dB at 250 MHz), while a same-side unlike edge (unit 0 off while units 3 to 5 turn on, on the 1/6 to 1/2 step) leaves a dip for the length of the skew.
+     - breaks a bench's meaning
+     - The dac_block bench prints both at the tester-trimmed rail, from the clock pin to the units' gates: like_skew_ps (units that move the same way on one edge) and unlike_skew_ps (a rising and a falling gate of the same side). With one kind of flop, a buffer behind each and the drawn pre-driver, like edges are 2.5 to 6.9 ps and unlike edges 55 to 181 ps over the corners and crossings, against 30 ps each. The unlike edges miss it because dfbbp_1's output rises later than it falls (``doc/failures/retiming_flop_kinds.rst``), and the model carries the cost in its transition responses.
+     - the dac_block bench (``make blocks``, ``make crossings``) and its tests with known skews in either order; the model's suppression at every corner and the prbs5 agreement row.
    * - Unmerged extracted fingers would grow the core's devices about 2.4 times, and the 128-bit whole-circuit run past 20 minutes.
      - breaks CI
      - Every drawn leaf's extracted netlist goes through ``layout/merge_fingers.py`` before a bench simulates it; LVS still compares the leaf as drawn.
@@ -338,3 +342,7 @@ Before each leaf of the rest of the core was drawn, its floorplan was read by a 
      - misses a budget
      - Not changed; the decap's area is set by the gate and MIM area that the signed-off schematic holds. The drawn core's area is given leaf by leaf in the README and the datasheet.
      - the README's area table.
+   * - Divider: the kit's res_high_po heads and bodies drift in opposite directions with temperature, and the short tap segments are 15 to 23% head, so a hand model puts code 31 at 0.56% (mean plus 3 sigma) at -40 C, over the row's own 0.4%.
+     - misses a project row
+     - Answered with the kit's own simulation of the extracted string: the worst code is 0.194% at ss_cold and 0.213% at ff_hot (mean plus 3 sigma over 30 seeds), against 0.268% for the schematic at ff_hot. The 10 um taps are kept, since wider ones would add capacitance on the feedback node. The end resistors went to 3.0 um, so every piece is one generic res_high_po.
+     - divider_ratio row (``signoff/ldo_divider.toml``, limit 0.4%).

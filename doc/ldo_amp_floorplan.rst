@@ -50,7 +50,7 @@ Compensation
 
 Cc (67.4 um square) and C1 (91.3 um square) are stacked to the right of the trunks, beside the amplifier. Cc's top plate is on ``md`` and its bottom plate on ``vreg``, so the bottom plate's 0.1 pF to the substrate lands on the rail, which the decap holds, and not on ``md``. The schematic names Cc's terminals in that order. C1's top plate is ``c1z`` and its bottom plate vss. Each top plate is contacted by a strip of via3 along its left edge, under a 5 um met4 strip that runs to its trunk, and each bottom plate by via3 on a 3 um tab below the capm into a met4 strap. Met4 covers only the via strip, because Magic counts met4 over the bottom plate as coupling between the plates, as if the top plate between them were absent: a whole met4 cover added 4.4% to Cc in the extraction.
 
-The 2.5 kOhm resistor is a res_high_po 0.69 um wide, lying along the nfet row next to the drive. Magic reports l = body + 0.16 um, so the body is drawn 4.04 um long for the schematic's l = 4.2 um. Magic names the fixed-width model ``sky130_fd_pr__res_high_po_0p69``, which LVS accepts against the schematic's ``sky130_fd_pr__res_high_po``. At tt and 27 C the extracted model gives 2.504 kOhm against 2.455 kOhm for the schematic's (a hand run of both models in ngspice), 2% more, so the zero moves down by 2%.
+The 2.75 kOhm resistor is a res_high_po 0.69 um wide, lying along the nfet row next to the drive. Magic reports l = body + 0.16 um, so the body is drawn 4.46 um long for the schematic's l = 4.62 um. Magic names the fixed-width model ``sky130_fd_pr__res_high_po_0p69``, which LVS accepts against the schematic's ``sky130_fd_pr__res_high_po``. At the first length (l = 4.2 um, 2.5 kOhm) the extracted model gave 2.504 kOhm against 2.455 kOhm for the schematic's at tt and 27 C (a hand run of both models in ngspice), 2% more, so the zero sits about 2% lower than on the schematic.
 
 Straps
 ------

@@ -15,28 +15,45 @@ sys.path.insert(0, ROOT)
 
 from shaper.tester import AIM_VPP, DEFAULT_CODE  # noqa: E402
 
-CONFIGS = ("shaper", "crossings", "dac_array")
+LEAVES = ("dac_array", "predriver", "bias", "ldo_amp", "ldo_divider", "ldo_pass", "decap")
+CONFIGS = ("shaper", "crossings") + LEAVES
 NOT_MEASURED = "not measured in this run"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
-ARRAY = "schematic with extracted array"
+CORE = "extracted core"
 BENCH_SOURCES = {
-    "dc": ARRAY,
-    "ripple": ARRAY,
-    "enable": ARRAY,
-    "startup": ARRAY,
-    "prbs9": ARRAY,
-    "prbs5": ARRAY,
-    "stability": "schematic",
+    "dc": CORE,
+    "ripple": CORE,
+    "enable": CORE,
+    "startup": CORE,
+    "prbs9": CORE,
+    "prbs5": CORE,
+    "stability": "extracted regulator and bias",
     "array_levels": "extracted layout",
+    "predriver": "extracted layout",
+    "bias": "extracted layout",
+    "amp_offset": "extracted layout",
+    "ldo_divider": "extracted layout",
+    "ldo_pass": "extracted layout",
+    "decap": "extracted layout",
     "spectrum": "model",
     "logic": "logic simulation",
     "flow": "routed logic",
 }
 FIGURE_SOURCES = {
-    "prbs5.agreement_db": "model against " + ARRAY,
+    "prbs5.agreement_db": "model against " + CORE,
     "flow.simulated_setup_slack_ns": "static timing of the simulated logic",
     "flow.simulated_hold_slack_ns": "static timing of the simulated logic",
+}
+
+LEAF_TITLES = {
+    "dac_array": "Output array",
+    "predriver": "Pre-driver",
+    "bias": "Bias",
+    "ldo_amp": "Error amplifier",
+    "ldo_divider": "Feedback divider",
+    "ldo_pass": "Pass device",
+    "decap": "Decap",
 }
 
 # folders of the benches that run the tester's trim search
@@ -396,13 +413,13 @@ def trim_codes(build, config_name, corners):
 
 
 def array_box(gds):
-    """Width and height in um of the drawn array's top cell."""
+    """Width and height in um of a drawn leaf's top cell."""
     try:
         import klayout.db as db
     except ImportError:
         raise SystemExit("klayout.db is not importable here: run this script under $PYTHON_EXE") from None
     if not os.path.isfile(gds):
-        raise FileNotFoundError(f"{gds}: no drawn array")
+        raise FileNotFoundError(f"{gds}: no drawn leaf")
     layout = db.Layout()
     layout.read(gds)
     box = layout.top_cell().dbbox()
@@ -444,8 +461,8 @@ def figure(name, caption, run):
     return f".. figure:: plots/{PLOTS[name]}\n\n   {caption} From the {run}.\n"
 
 
-def render(run, configs, values, codes, box, spectrum_ready, die=None):
-    shaper, crossings, array = (configs[name] for name in CONFIGS)
+def render(run, configs, values, codes, boxes, spectrum_ready, die=None):
+    shaper, crossings = configs["shaper"], configs["crossings"]
     out = []
     add = out.append
 
@@ -473,7 +490,7 @@ def render(run, configs, values, codes, box, spectrum_ready, die=None):
     add("Every figure below was simulated at these corners. The crossings pair transistors, passives, supply and "
         "temperature in ways that no locked corner holds.\n")
     add(table(["Corner", "Process", "vdd", "Temperature", "Resistors", "Capacitors"],
-              corner_rows([shaper, crossings, array])))
+              corner_rows([configs[name] for name in CONFIGS])))
 
     add(heading("Electrical characteristics", "-"))
     add(f"Every row that sign-off holds is listed with the values of the {run}. Min and max are taken over every "
@@ -481,21 +498,22 @@ def render(run, configs, values, codes, box, spectrum_ready, die=None):
         f"conditions. Typical is the value at tt (1.8 V, 27 C) and trim code {DEFAULT_CODE}, or the median at "
         "tt where mismatch samples or a sweep remain. The cell says which. A stretch row is a goal and gates "
         "nothing.\n")
-    add("The source column says what was simulated. In \"schematic with extracted array\" the bias, regulator, "
-        "pre-drivers and logic are on their schematics (the logic as the kit's transistor netlists of its "
-        "standard cells) and the drawn output array is extracted with capacitance only. The stability "
-        "testbench holds the bias and the regulator alone on their schematics, with a current load and 20 pF "
-        "in place of the array, so its rows say \"schematic\". Rows of the model and of the logic flow say so.\n")
+    add("The source column says what was simulated. In \"extracted core\" every drawn leaf (bias, regulator "
+        "leaves, decap, pre-drivers and output array) is extracted with capacitance only and its parallel "
+        "fingers merged, and the logic runs as the kit's transistor netlists of its standard cells. The "
+        "stability testbench holds the extracted bias and regulator alone, with a current load and 20 pF in "
+        "place of the array. Rows of the model and of the logic flow say so.\n")
     missing = []
     sections = [
         ("Over the corners", shaper, values["shaper"]),
         ("At the crossings", crossings, values["crossings"]),
-        ("Output array alone", array, values["dac_array"]),
-    ]
+    ] + [(f"{LEAF_TITLES[name]} alone", configs[name], values[name]) for name in LEAVES]
     intros = {
         "At the crossings": "These rows repeat the specification's limits at the crossings.\n",
         "Output array alone": "The drawn array is simulated alone from its extracted netlist, with the rail held "
                               "at 1.2 V through a package resistance. The limit is the project's own.\n",
+        "Pre-driver alone": "Each drawn leaf is also simulated alone from its extracted netlist. These limits "
+                            "are the project's own.\n",
     }
     for title, config, row_values in sections:
         add(heading(title, "~"))
@@ -509,19 +527,19 @@ def render(run, configs, values, codes, box, spectrum_ready, die=None):
 
     add(heading("Waveforms", "-"))
     add(figure("staircase", "Differential output of the whole circuit at tt on PRBS-9, code 16, with the five "
-                            "levels marked (schematic with extracted array).", run))
+                            "levels marked (extracted core).", run))
     if spectrum_ready:
         add(figure("spectrum", "Power spectrum over one steady-state period of PRBS-5 at tt: transistors "
-                               "(schematic with extracted array), model, and NRZ of the same swing.", run))
+                               "(extracted core), model, and NRZ of the same swing.", run))
     else:
         add("The spectrum of the transistors against the model is not plotted for this run, because its prbs5 "
             "run at tt wrote no agreement.txt.\n")
     add(figure("phase_margin", "Phase margin of the rail regulator over load for trim codes 0, 16 and 31 at "
-                               "every corner (schematic).", run))
+                               "every corner (extracted regulator and bias).", run))
     add(figure("enable", "Rail after enable at tt and 12 mA for trim codes 0, 16 and 31 "
-                         "(schematic with extracted array).", run))
+                         "(extracted core).", run))
     add(figure("rejection", "Rejection of supply ripple at the rail over frequency at tt, code 16, for each "
-                            "load (schematic).", run))
+                            "load (extracted regulator and bias).", run))
 
     add(heading("Trim", "-"))
     add(f"The swing is set by the rail, and the rail by the trim code on trim0 to trim4. On the tester, at 27 C "
@@ -543,15 +561,26 @@ def render(run, configs, values, codes, box, spectrum_ready, die=None):
     add(table(["Corner", "Trim code", "Runs"], rows) if rows else "No run of this build picked a trim code.\n")
 
     add(heading("Layout", "-"))
-    width, height = box
-    add(f"The drawn output array measures {width:.1f} um by {height:.1f} um ({width * height:,.0f} um2), the "
-        "bounding box of its top cell in the GDS of this build.\n")
+    add("Every leaf of the analog core is drawn by its own klayout.db script. The areas are the bounding boxes "
+        "of the leaves' top cells in the GDS of this build. The pre-driver is drawn once and placed fourteen "
+        "times, so it counts fourteen times in the sum. The levels above the leaves have no layout, so the "
+        "wiring between leaves is not in the sum.\n")
+    rows, total = [], 0.0
+    for name in LEAVES:
+        width, height = boxes[name]
+        count = 14 if name == "predriver" else 1
+        total += count * width * height
+        rows.append([LEAF_TITLES[name], f"{width:.1f} x {height:.1f}", f"{width * height:,.0f}", str(count)])
+    rows.append(["Sum", "", f"{total:,.0f}", ""])
+    add(table(["Leaf", "Size (um)", "Area (um2)", "Placed"], rows))
     logic = (f"The logic, placed and routed by the stock OpenROAD flow, sits on a die of {die[0]:.1f} um by "
              f"{die[1]:.1f} um (the DIEAREA of its routed DEF in this build)." if die
              else "The logic was not routed in this build.")
-    add(logic + " The bias, regulator and pre-drivers are not drawn yet, so the size of the whole macro is "
-        "not known.\n")
+    add(logic + "\n")
     add(figure("layout", "The drawn output array, from the GDS of this build (drawn layout).", run))
+    for name in LEAVES[1:]:
+        add(f".. figure:: plots/{name}_layout.png\n\n   The drawn {LEAF_TITLES[name].lower()}, from the GDS of "
+            f"the {run} (drawn layout).\n")
     return "\n".join(out)
 
 
@@ -573,9 +602,9 @@ def main(argv=None):
         corners = [corner["name"] for corner in config.get("corner", [])]
         codes[name] = trim_codes(arguments.build, name, corners)
 
-    box = array_box(os.path.join(arguments.build, "layout", "dac_array.gds"))
+    boxes = {name: array_box(os.path.join(arguments.build, "layout", f"{name}.gds")) for name in LEAVES}
     spectrum_ready = os.path.isfile(os.path.join(arguments.build, AGREEMENT))
-    text = render(arguments.run, configs, values, codes, box, spectrum_ready, logic_die(arguments.build))
+    text = render(arguments.run, configs, values, codes, boxes, spectrum_ready, logic_die(arguments.build))
     with open(arguments.output, "w") as handle:
         handle.write(text)
     return 0

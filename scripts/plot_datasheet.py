@@ -84,7 +84,7 @@ def plot_staircase(build, run, path):
     axis.set_ylabel("outp - outn (V)")
     axis.set_title("Staircase at tt, PRBS-9, code 16")
     axis.grid(True, axis="x", alpha=0.3)
-    footnote(figure, run, "prbs9/tt", datasheet.ARRAY)
+    footnote(figure, run, "prbs9/tt", datasheet.CORE)
     save(figure, path)
 
 
@@ -160,7 +160,7 @@ def plot_spectrum(build, run, path):
     axis.set_ylabel("line power (dB to largest NRZ line)")
     axis.set_title("Spectrum over one PRBS-5 period at tt")
     axis.legend(fontsize=7, loc="upper right")
-    footnote(figure, run, "prbs5/tt", f"model and {datasheet.ARRAY}")
+    footnote(figure, run, "prbs5/tt", f"model and {datasheet.CORE}")
     save(figure, path)
 
 
@@ -193,7 +193,7 @@ def plot_phase_margin(build, run, path):
     axes[0].set_ylim(low - 5, None)
     axes[-1].legend(fontsize=7, loc="lower right")
     figure.suptitle(f"Regulator phase margin over load, limit of {low:g} degrees dashed", fontsize=10)
-    footnote(figure, run, "stability, phase_margin rows", "schematic")
+    footnote(figure, run, "stability, phase_margin rows", "extracted regulator and bias")
     save(figure, path)
 
 
@@ -224,7 +224,7 @@ def plot_enable(build, run, path, threshold=0.9):
     axis.set_title("Rail after enable at tt, 12 mA")
     axis.legend(fontsize=7, loc="lower right")
     axis.grid(True, alpha=0.3)
-    footnote(figure, run, "enable/tt_trim_*", datasheet.ARRAY)
+    footnote(figure, run, "enable/tt_trim_*", datasheet.CORE)
     save(figure, path)
 
 
@@ -244,7 +244,7 @@ def plot_rejection(build, run, path):
     axis.set_title("Supply rejection at the rail, tt, code 16")
     axis.legend(fontsize=7, loc="lower left")
     axis.grid(True, which="both", alpha=0.3)
-    footnote(figure, run, "stability/tt_iload_*_trim_16/psrr.txt", "schematic, 20 pF in place of the array")
+    footnote(figure, run, "stability/tt_iload_*_trim_16/psrr.txt", "extracted regulator and bias, 20 pF in place of the array")
     save(figure, path)
 
 

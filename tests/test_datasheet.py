@@ -78,14 +78,15 @@ def test_no_tt_corner_is_said():
 # source of each kind of row
 
 @pytest.mark.parametrize("figure, kind, expected", [
-    ("dc.swing_vpp", "models", "schematic with extracted array"),
-    ("prbs5.symbol_errors", "models", "schematic with extracted array"),
-    ("stability.phase_margin_deg", "models", "schematic"),
+    ("dc.swing_vpp", "models", "extracted core"),
+    ("prbs5.symbol_errors", "models", "extracted core"),
+    ("stability.phase_margin_deg", "models", "extracted regulator and bias"),
     ("spectrum.suppression_db", "models", "model"),
-    ("prbs5.agreement_db", "models", "model against schematic with extracted array"),
+    ("prbs5.agreement_db", "models", "model against extracted core"),
     ("logic.unknown_outputs", "models", "logic simulation"),
     ("flow.setup_slack_ns", "models", "routed logic"),
     ("array_levels.level_error_pct", "analog", "extracted layout"),
+    ("decap.vreg_cap_pf", "analog", "extracted layout"),
 ])
 def test_source_of_each_kind(figure, kind, expected):
     assert datasheet.source({"name": "row", "figure": figure}, kind) == expected
