@@ -286,12 +286,12 @@ The signed-off design was read again as at a design review and run on a clean cl
      - the dac_block bench (``make blocks``, ``make crossings``) and its tests with known skews in either order; the model's suppression at every corner and the prbs5 agreement row.
    * - Unmerged extracted fingers would grow the core's devices about 2.4 times, and the 128-bit whole-circuit run past 20 minutes.
      - breaks CI
-     - Every drawn leaf's extracted netlist goes through ``layout/merge_fingers.py`` before a bench simulates it; LVS still compares the leaf as drawn.
-     - CI wall time and the longest single run in the README.
+     - Every drawn leaf's extracted netlist goes through ``layout/merge_fingers.py`` before a bench simulates it (the decap's 2600 MOS fingers become 2 devices, the pass leaf's 2207 become 9); LVS still compares the leaf as drawn.
+     - CI wall time and the longest single run in the README. In the CI run of commit 197a44d the 128-bit prbs9 run took 24 min 22 s on the extracted core, over the plan's 10 and the finding's 15 minutes, so the merge alone does not hold the run time.
    * - CI's critical path waited behind the 240 mismatch runs of dc and ripple before the whole-circuit runs started.
      - misses the CI time aim
      - The whole-circuit benches, the flow and the spectrum bench are listed first in ``signoff/shaper.toml``, and ``make signoff`` starts the models configuration on six cores at once while the other configurations share the remaining two.
-     - CI wall time and the longest single run in the README.
+     - CI wall time and the longest single run in the README. The listing did not help: the sign-off starts runs in the order of the locked rows, so dc and ripple still went first. The CI run of commit 197a44d took 3494 s against the aim of 1800 s; the other configurations beside it cost nothing on the critical path.
 
 Review of the core's floorplans
 -------------------------------

@@ -79,6 +79,9 @@ Flow settings
    * - SYNTH_HDL_FRONTEND, SYNTH_HIERARCHICAL
      - slang, 1
      - each retime_flop stays a module until it is mapped, so the equal retiming flops are not merged
+   * - VERILOG_DEFINES
+     - ``-DSYNTHESIS``
+     - each retime_flop then holds the kit's dfbbp_1 and a buf_2, as in the project's own synthesis
    * - DONT_USE_CELLS
      - or2, or3, or4 and their inverted-input forms
      - at the slow corner an or3 behind a flop takes 1 ns
@@ -111,7 +114,7 @@ The whole-circuit benches do not simulate the routed netlist. They run ``build/l
 Last run
 --------
 
-These figures come from ``signoff sim signoff/shaper.toml flow`` at commit 6f8949f, on two cores, in 54 s.
+These figures come from the flow bench in the CI run of commit 197a44d, on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -121,20 +124,20 @@ These figures come from ``signoff sim signoff/shaper.toml flow`` at commit 6f894
      - Fast (ff_n40C_1v95)
      - Worst
    * - setup slack, routed
-     - 0.1607 ns
-     - 0.7270 ns
-     - 0.1607 ns
+     - 0.0180 ns
+     - 0.7312 ns
+     - 0.0180 ns
    * - hold slack, routed
-     - 0.1453 ns
-     - 0.0968 ns
-     - 0.0968 ns
+     - 0.4439 ns
+     - 0.1716 ns
+     - 0.1716 ns
    * - setup slack, simulated netlist
-     - 0.0486 ns
-     - 0.6051 ns
+     -
+     -
      - 0.0486 ns
    * - hold slack, simulated netlist
-     - 0.0815 ns
-     - 0.1234 ns
-     - 0.0815 ns
+     -
+     -
+     - 0.0363 ns
 
-There were no violations (0 DRC errors, 0 antenna nets, 0 unrouted nets). The routed netlist holds 82 cells, of which 34 are flops and 14 are retiming flops. On the routed netlist the testbench gave 0 failures and the reset test 0 unknown outputs. The simulated netlist's worst setup path is the data input through an and2 into a term flop, with the input delay of 1.2 ns.
+There were no violations (0 DRC errors, 0 antenna nets, 0 unrouted nets). The routed netlist holds 96 cells, of which 34 are flops and 14 are retiming flops, all fourteen dfbbp_1. On the routed netlist the testbench gave 0 failures and the reset test 0 unknown outputs. The routed netlist's worst setup check is the recovery of a product-term flop against the release from the reset synchroniser's second stage, whose two flops now sit in a module of their own (reset_flop). The bench prints the simulated netlist's worst slack only; the per-corner figures of that netlist were not kept in this run.

@@ -19,6 +19,7 @@ LEAVES = ("dac_array", "predriver", "bias", "ldo_amp", "ldo_divider", "ldo_pass"
 CONFIGS = ("shaper", "crossings") + LEAVES
 NOT_MEASURED = "not measured in this run"
 HEADER = ["row", "where", "value", "unit", "netlist"]
+STATISTIC = re.compile(r"(\w+), \w+ of \d+ samples")
 
 CORE = "extracted core"
 BENCH_SOURCES = {
@@ -168,6 +169,10 @@ def load_config(path, root=ROOT, seen=()):
 
 def parse_where(text):
     """Split a `where` field into its corner, mismatch sample and sweep settings."""
+    statistic = STATISTIC.fullmatch(text)
+    if statistic:
+        # a statistic over the samples, as "tt, 3sigma of 30 samples", stands for the corner
+        return statistic.group(1), None, {}
     words = text.split()
     if not words or "=" in words[0]:
         raise ValueError(f"no corner in {text!r}")

@@ -126,6 +126,12 @@ def test_garbled_where_fails(where):
 def test_where_splits_corner_sample_and_sweep():
     assert datasheet.parse_where("ss_cold sample 7") == ("ss_cold", 7, {})
     assert datasheet.parse_where("tt iload=0.009 trim=31") == ("tt", None, {"iload": 0.009, "trim": 31.0})
+    assert datasheet.parse_where("ss_cold, 3sigma of 30 samples") == ("ss_cold", None, {})
+
+
+def test_statistic_without_a_count_fails():
+    with pytest.raises(ValueError):
+        datasheet.parse_where("ss_cold, 3sigma of samples")
 
 
 def test_run_folder_takes_the_longest_corner():
