@@ -278,7 +278,7 @@ The signed-off design was read again as at a design review and run on a clean cl
      - tests of the limits with a hung ngspice command and a hung tool (``tests/test_session.py``, ``tests/test_flow.py``); the logic build with TERM unset and a 41-character TMPDIR; the clean-clone CI run with TERM unset.
    * - A synchronous reset of the retiming flops leaves every output unknown until the first clock edge and a random code with the clock stopped (up to 18 mA on the rail), with a second gate in front of each flop.
      - breaks the reset test
-     - The reset stays asynchronous with the same code. Each of the fourteen retiming flops is the kit's dfbbp_1, instantiated in ``retime_flop`` under SYNTHESIS with the unused pin tied high, so the project's synthesis and the flow's both map all fourteen to one cell with one load (a pre-driver input and its wire). The two second-stage reset flops moved to a module of their own.
+     - The reset stays asynchronous with the same code. Each of the fourteen retiming flops is the kit's dfbbp_1, instantiated in ``retime_flop`` under SYNTHESIS with the unused pin tied high, so the project's synthesis and the flow's both map all fourteen to one cell with one load (the buf_2 behind it, which drives the pre-driver). The two second-stage reset flops moved to a module of their own.
      - logic bench and reset test on the RTL and on the gate netlist; the flow's rows, with logic_retiming_flops counting fourteen dfbbp_1 in the routed netlist.
    * - The skew budget must name which skew: the split between a P unit and its N complement is common mode (54 ps costs 0.008 dB at 250 MHz), while a same-side unlike edge (unit 0 off while units 3 to 5 turn on, on the 1/6 to 1/2 step) leaves a dip for the length of the skew.
      - breaks a bench's meaning

@@ -95,6 +95,8 @@ The figures below come from the CI run of commit d27863b, in which every spectru
 
 The ideal staircase gives 25.02 dB. The sidelobe row (at least 15 dB) and its stretch (20 dB) are met at every corner with 7.8 and 2.8 dB to spare, and the agreement row (at most 1.5 dB) with 1.3 dB. The suppression lost against the ideal staircase, 0.2 to 2.2 dB, comes mostly from the skew between the units that the two kinds of retiming flop give (review finding 10 and the review of the model). The rail correlation is that of the model's rail deviation with the transistors' rail over the same period, at the best alignment, and the model's rail swings a little less (3.0 against 3.6 mV rms at tt).
 
+In the CI run of commit 197a44d the whole core is drawn and extracted, and every retiming flop is dfbbp_1 behind a buf_2. There the model gives 25.12, 25.12, 25.10 and 25.13 dB on PRBS-9 at tt, ss_cold, ss_hot and ff_hot, slightly above the ideal staircase, and 25.12, 25.12, 25.09 and 25.13 dB on PRBS-5. The transistors read 25.26, 25.00, 25.27 and 25.17 dB on PRBS-5, so agreement_db is 0.149, 0.119, 0.177 and 0.040 dB. The remaining same-side unlike skew (55 to 181 ps) no longer shows in the suppression. The table above and the sentences before this paragraph belong to the earlier design and were not rerun in its form.
+
 ``make spectrum-full`` runs the spectrum bench at every corner and compares the model at tt with one steady-state period of ``make prbs9-full``. Its results are in the README.
 
 What the model leaves out

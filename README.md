@@ -11,9 +11,9 @@ The levels come from a voltage-mode DAC with non-binary weights. Each side has s
               |      | vreg, vpd                        |
  clk 500 MHz -+-> clkbuf -> [shaper_logic] --14 unit bits--> [predriver] x14 --> [dac_array] --> o## Results
 
-All figures below come from the CI run of commit 197a44d (`.ci/run` on a clean clone with an empty HOME and TERM unset, which runs the tests and then `signoff run` on every configuration in `signoff/`). Every configuration ended in SIGNOFF PASS, and `signoff/pending` is empty. Later commits change only documents, the datasheet's generator and plots. Every leaf of the analog core is drawn, extracted with capacitance only and its parallel fingers merged (`layout/merge_fingers.py`), and every bench of `signoff/shaper.toml` and `signoff/crossings.toml` simulates those extracted netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner.
+All figures below come from the CI run of commit 197a44d (`.ci/run` on a clean clone with an empty HOME and TERM unset, which runs the tests and then `signoff run` on every configuration in `signoff/`). Every configuration ended in SIGNOFF PASS, and `signoff/pending` is empty. Later commits change only documents, the datasheet's generator with its tests, and plots. Every leaf of the analog core is drawn, extracted with capacitance only and its parallel fingers merged (`layout/merge_fingers.py`), and every bench of `signoff/shaper.toml` and `signoff/crossings.toml` simulates those extracted netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner.
 
-The column "before" is the worst figure of the CI run of commit d27863b, with the output array drawn and every other block on its schematic, so the two columns show what drawing the rest of the core cost or gave.
+The column "before" is the worst figure of the CI run of commit d27863b, with the output array drawn, every other block on its schematic and two kinds of retiming flop, so the two columns show what this step cost or gave.
 
 The whole-circuit benches (prbs9, prbs5) and the model's block runs simulate the logic netlist of the project's own synthesis (`scripts/synth_logic.ys`, written to `build/logic/shaper_logic.v` and converted to SPICE on the kit's transistor netlists of sky130_fd_sc_hd), behind one clkbuf_16. The routed netlist of the OpenROAD flow is judged by the flow's own slack, and the simulated one is timed by the same flow bench in OpenSTA with the same SDC, corners and derate.
 
