@@ -106,20 +106,20 @@ def retiming_flops(netlist, pins):
     return flops
 
 
-def flop_instance(name, cell, pins, output=None):
-    nets = dict(FLOP_PINS, D=f"d_{name}", Q=output or name, Q_N=f"q_n_{name}")
+def kit_instance(instance, cell, pins, nets):
     unknown = [pin for pin in pins if pin not in nets]
     if unknown:
         raise ValueError(f"{cell}: no bench net for pin {', '.join(unknown)}")
-    return f"xflop_{name} " + " ".join(nets[pin] for pin in pins) + f" {cell}"
+    return f"{instance} " + " ".join(nets[pin] for pin in pins) + f" {cell}"
+
+
+def flop_instance(name, cell, pins, output=None):
+    nets = dict(FLOP_PINS, D=f"d_{name}", Q=output or name, Q_N=f"q_n_{name}")
+    return kit_instance(f"xflop_{name}", cell, pins, nets)
 
 
 def buffer_instance(name, cell, pins):
-    nets = dict(FLOP_PINS, A=f"q_{name}", X=name)
-    unknown = [pin for pin in pins if pin not in nets]
-    if unknown:
-        raise ValueError(f"{cell}: no bench net for pin {', '.join(unknown)}")
-    return f"xbuffer_{name} " + " ".join(nets[pin] for pin in pins) + f" {cell}"
+    return kit_instance(f"xbuffer_{name}", cell, pins, dict(FLOP_PINS, A=f"q_{name}", X=name))
 
 
 def stage_instances(name, flop, buffer, pins):

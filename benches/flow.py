@@ -20,7 +20,7 @@ SIMULATED_NETLIST = ROOT / "build" / "logic" / "shaper_logic.v"
 LIBERTY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 WORK_FOLDERS = ("logs", "objects", "reports", "results")
 CORES = 2
-# The flow takes about 5 minutes on two cores and each other tool seconds; a hang fails
+# The flow takes a minute or two on two cores and each other tool seconds; a hang fails
 # with the tool's name.
 FLOW_LIMIT_S = 3600
 TOOL_LIMIT_S = 600

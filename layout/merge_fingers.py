@@ -6,7 +6,7 @@ device with W, nf, areas and perimeters summed. Resistors, capacitors and other 
 through unchanged, except MIM capacitors: units of the same model, size and plates become one
 line with m set to their count. Merged devices are numbered XM0, XM1 and so on (XC0 and on for
 capacitors); --name GATE=NAME gives the one device on gate net GATE the instance name NAME, so
-that benches can probe it.
+that a device such as the pass device keeps its schematic name in the merged netlist.
 
 usage: python3 layout/merge_fingers.py [--name GATE=NAME ...] EXTRACTED.spice MERGED.spice
 """

@@ -11,7 +11,7 @@ import threading
 
 MARK = "@@shaper-session-ready@@"
 MAX_LINES = 200000
-# The longest whole-circuit deck runs about 10 minutes and a session command a few; a hang
+# A whole-circuit deck runs up to about 25 minutes and a session command a few; a hang
 # fails with ngspice named after these.
 BATCH_LIMIT_S = 3600
 COMMAND_LIMIT_S = 1800
