@@ -55,18 +55,18 @@ vexpected expected 0 {0.6*2*(1 + 0.0075*(trim - 16))}
 
 * copy of the pass device at a twentieth of its width on its own terminal voltages, for
 * its margin out of triode; extraction renames the drawn device, so it can't be probed
-epass_source pass_source 0 vdd 0 1
-epass_gate pass_gate 0 xana.gate 0 1
-epass_drain pass_drain 0 vreg 0 1
+epass_source pass_source 0 xana.xldo.vdd_pass 0 1
+epass_gate pass_gate 0 xana.xldo.gate_pass 0 1
+epass_drain pass_drain 0 xana.xldo.vreg_pass 0 1
 xpass_copy pass_drain pass_gate pass_source pass_source sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=116 as=116 pd=829 ps=829
 
 .control
-save vdd vreg en expected @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+save vdd vreg pass_source pass_drain en expected @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n 6.5u 0 5n
 let last = length(vreg) - 1
 let rail_error_pct = 100 * abs(vreg[last] - expected[last]) / expected[last]
 let vdsat = @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
-let pass_margin_mv = 1000 * (vdd[last] - vreg[last] - abs(vdsat[last]))
+let pass_margin_mv = 1000 * (pass_source[last] - pass_drain[last] - abs(vdsat[last]))
 let vdd_final = vdd[last]
 print rail_error_pct pass_margin_mv
 echo "rail_error_pct = $&rail_error_pct" > op.txt

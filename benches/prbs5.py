@@ -50,11 +50,11 @@ rload outp outn 100
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-{bench.PASS_COPY.format(gate="xdut.xanalog.gate")}
+{bench.PASS_COPY.format(ldo="xdut.xanalog.xldo")}
 .control
-save v(outp) v(outn) v(vreg) v(vdd) i(vsupply) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+save v(outp) v(outn) v(vreg) v(pass_source) v(pass_drain) i(vsupply) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 50p {data_stop(len(bits)):.4e} 0 100p
-wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(vdd) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(pass_source)-v(pass_drain) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end
 """
@@ -71,7 +71,7 @@ def agreement(path, bits, parameters, folder, latency_cycles):
     before the data does, so it never reads the fill of the register or the
     tail after the last bit.
     """
-    time, vectors = read_wrdata(path, ["out", "rail", "current", "supply", "vdsat"])
+    time, vectors = read_wrdata(path, ["out", "rail", "current", "pass_vds", "vdsat"])
     period = len(bits) * BIT_TIME
     start = DATA_START + (len(bits) // 2) * BIT_TIME
     samples = model.SAMPLES_PER_SYMBOL * model.SYMBOLS_PER_BIT * len(bits)

@@ -37,14 +37,14 @@ cloadn outn 0 1p
 
 * copy of the pass device at a twentieth of its width on its own terminal voltages, for
 * its margin out of triode; extraction renames the drawn device, so it can't be probed
-epass_source pass_source 0 vdd 0 1
-epass_gate pass_gate 0 xdut.xanalog.gate 0 1
-epass_drain pass_drain 0 vreg 0 1
+epass_source pass_source 0 xdut.xanalog.xldo.vdd_pass 0 1
+epass_gate pass_gate 0 xdut.xanalog.xldo.gate_pass 0 1
+epass_drain pass_drain 0 xdut.xanalog.xldo.vreg_pass 0 1
 xpass_copy pass_drain pass_gate pass_source pass_source sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=116 as=116 pd=829 ps=829
 
 .control
-save v(outp) v(outn) v(vreg) v(vdd) i(vsupply) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+save v(outp) v(outn) v(vreg) v(pass_source) v(pass_drain) i(vsupply) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 50p 1066n 0 100p
-wrdata prbs9.txt v(outp)-v(outn) v(vreg) i(vsupply) v(vdd) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata prbs9.txt v(outp)-v(outn) v(vreg) i(vsupply) v(pass_source)-v(pass_drain) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

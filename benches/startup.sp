@@ -41,17 +41,17 @@ cline_n outn 0 1p
 
 * copy of the pass device at a twentieth of its width on its own terminal voltages, for
 * its margin out of triode; extraction renames the drawn device, so it can't be probed
-epass_source pass_source 0 vdd 0 1
-epass_gate pass_gate 0 xana.gate 0 1
-epass_drain pass_drain 0 vreg 0 1
+epass_source pass_source 0 xana.xldo.vdd_pass 0 1
+epass_gate pass_gate 0 xana.xldo.gate_pass 0 1
+epass_drain pass_drain 0 xana.xldo.vreg_pass 0 1
 xpass_copy pass_drain pass_gate pass_source pass_source sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=116 as=116 pd=829 ps=829
 
 .control
-save vdd vreg @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+save vdd vreg pass_source pass_drain @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 130u 0 50n
 let last = length(vreg) - 1
 let vdsat = @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
-let pass_margin_mv = 1000 * (vdd[last] - vreg[last] - abs(vdsat[last]))
+let pass_margin_mv = 1000 * (pass_source[last] - pass_drain[last] - abs(vdsat[last]))
 let rail_error_pct = 100 * abs(vreg[last] - 1.2) / 1.2
 let vreg_error_pct = rail_error_pct
 if pass_margin_mv <= 0

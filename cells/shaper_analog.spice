@@ -6,28 +6,32 @@
 + p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 bal0 bal1 outp outn vreg
 
 * reference and regulator
-xbias vdd vss en ibias1 ibias2 bias
+xbias vdd vss_bias en ibias1 ibias2 bias
 * fb_tap/fb_amp and gate_drv/gate are the loop breaks, closed here
 xldo vdd vss en vref trim0 trim1 trim2 trim3 trim4 ibias1 ibias2 fb fb gate gate vreg vpd ldo
 
 * one pre-driver a unit
-xpre_p0 vpd vss p0 drive_p0 predriver
-xpre_p1 vpd vss p1 drive_p1 predriver
-xpre_p2 vpd vss p2 drive_p2 predriver
-xpre_p3 vpd vss p3 drive_p3 predriver
-xpre_p4 vpd vss p4 drive_p4 predriver
-xpre_p5 vpd vss p5 drive_p5 predriver
-xpre_n0 vpd vss n0 drive_n0 predriver
-xpre_n1 vpd vss n1 drive_n1 predriver
-xpre_n2 vpd vss n2 drive_n2 predriver
-xpre_n3 vpd vss n3 drive_n3 predriver
-xpre_n4 vpd vss n4 drive_n4 predriver
-xpre_n5 vpd vss n5 drive_n5 predriver
-xpre_bal0 vpd vss bal0 drive_bal0 predriver
-xpre_bal1 vpd vss bal1 drive_bal1 predriver
+xpre_p0 vpd vss_array p0 drive_p0 predriver
+xpre_p1 vpd vss_array p1 drive_p1 predriver
+xpre_p2 vpd vss_array p2 drive_p2 predriver
+xpre_p3 vpd vss_array p3 drive_p3 predriver
+xpre_p4 vpd vss_array p4 drive_p4 predriver
+xpre_p5 vpd vss_array p5 drive_p5 predriver
+xpre_n0 vpd vss_array n0 drive_n0 predriver
+xpre_n1 vpd vss_array n1 drive_n1 predriver
+xpre_n2 vpd vss_array n2 drive_n2 predriver
+xpre_n3 vpd vss_array n3 drive_n3 predriver
+xpre_n4 vpd vss_array n4 drive_n4 predriver
+xpre_n5 vpd vss_array n5 drive_n5 predriver
+xpre_bal0 vpd vss_array bal0 drive_bal0 predriver
+xpre_bal1 vpd vss_array bal1 drive_bal1 predriver
 
 * output array
-xdac vreg vss drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_bal0 drive_bal1 outp outn dac_array
+xdac vreg vss_array drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_bal0 drive_bal1 outp outn dac_array
+
+* returns to the vss pin on met4, the array's (with its pre-drivers) 60 um long and 50 um wide
+rfeed_vss_array vss_array vss sky130_fd_pr__res_generic_m4 w=50 l=60
+rfeed_vss_bias vss_bias vss sky130_fd_pr__res_generic_m4 w=2 l=150
 
 * wire estimates: 150 um of met2 from the logic to each pre-driver
 cwire_p0 p0 vss 15f

@@ -66,7 +66,7 @@ def level_marks(out):
 
 def plot_staircase(build, run, path):
     folder = run_folder(build, "prbs9", "tt")
-    time, vectors = read_wrdata(os.path.join(folder, "prbs9.txt"), ["out", "rail", "current", "supply", "vdsat"])
+    time, vectors = read_wrdata(os.path.join(folder, "prbs9.txt"), ["out", "rail", "current", "pass_vds", "vdsat"])
     out = vectors["out"]
     start = DATA_START + STAIRCASE_FIRST_BIT * BIT_TIME
     stop = start + STAIRCASE_BITS * BIT_TIME

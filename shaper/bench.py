@@ -42,9 +42,9 @@ def trim_bits(code):
 
 PASS_COPY = """* copy of the pass device at a twentieth of its width on its own terminal voltages, for
 * its margin out of triode; extraction renames the drawn device, so it can't be probed
-epass_source pass_source 0 vdd 0 1
-epass_gate pass_gate 0 {gate} 0 1
-epass_drain pass_drain 0 vreg 0 1
+epass_source pass_source 0 {ldo}.vdd_pass 0 1
+epass_gate pass_gate 0 {ldo}.gate_pass 0 1
+epass_drain pass_drain 0 {ldo}.vreg_pass 0 1
 xpass_copy pass_drain pass_gate pass_source pass_source sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=116 as=116 pd=829 ps=829
 """
 
@@ -90,7 +90,7 @@ def analog_deck(env):
         "* small-signal current drawn from the rail, for its response",
         "irail_probe vreg 0 dc 0 ac {rail_ac}",
         "",
-        *PASS_COPY.format(gate="xdut.gate").splitlines(),
+        *PASS_COPY.format(ldo="xdut.xldo").splitlines(),
         ".end",
     ]
     return write_deck(env, "analog.sp", lines)
@@ -134,9 +134,9 @@ def rail_guard(session, code, label=""):
     Prints both figures and returns True when the operating point is the one
     that the bench's figure assumes.
     """
-    rail, supply, vdsat = session.operating_point(["v(vreg)", "v(vdd)", PASS_VDSAT])
+    rail, source, drain, vdsat = session.operating_point(["v(vreg)", "v(pass_source)", "v(pass_drain)", PASS_VDSAT])
     error = guard.rail_error_pct(rail, code)
-    margin = 1e3 * (supply - rail - abs(vdsat))
+    margin = 1e3 * (source - drain - abs(vdsat))
     print(f"rail_error{label}_pct = {error:.4f}")
     print(f"pass_margin{label}_mv = {margin:.2f}")
     return guard.holds(error, margin)

@@ -15,10 +15,10 @@ def figures(path, bits, code, supply_volts, swing=NOMINAL_SWING):
     """Figures of one run from its wrdata file.
 
     The file holds the differential output, the rail, the supply current, the
-    supply at the macro and the pass device's vdsat. A rail away from its code
+    pass device's source-to-drain voltage at its own terminals and its vdsat. A rail away from its code
     or a pass device in triode counts every judged symbol as wrong.
     """
-    time, vectors = read_wrdata(path, ["out", "rail", "current", "supply", "vdsat"])
+    time, vectors = read_wrdata(path, ["out", "rail", "current", "pass_vds", "vdsat"])
     stop = DATA_START + len(bits) * BIT_TIME
     if time[-1] < stop:
         raise ValueError(f"{path}: the record ends at {time[-1]:g} s, before the data ({stop:g} s)")
@@ -26,7 +26,7 @@ def figures(path, bits, code, supply_volts, swing=NOMINAL_SWING):
     current = np.trapezoid(vectors["current"][window], time[window]) / (time[window][-1] - time[window][0])
     rail = np.trapezoid(vectors["rail"][window], time[window]) / (time[window][-1] - time[window][0])
     rail_error = guard.rail_error_pct(rail, code)
-    headroom = vectors["supply"] - vectors["rail"] - np.abs(vectors["vdsat"])
+    headroom = vectors["pass_vds"] - np.abs(vectors["vdsat"])
     pass_margin = 1e3 * headroom[window].min()
 
     result = decode(time, vectors["out"], FIRST_SAMPLE, CLOCK_PERIOD, symbol_units(bits), swing)

@@ -16,7 +16,7 @@ def write_run(path, rail=1.2, vdsat=0.2, current=-10e-3, latency=3):
     for index, count in enumerate(units):
         out[time >= FIRST_SAMPLE + (index + latency) * CLOCK_PERIOD + 0.5e-9] = differential_level(count, 1.2)
     columns = [out, np.full(time.size, rail), np.full(time.size, current),
-               np.full(time.size, 1.8), np.full(time.size, vdsat)]
+               np.full(time.size, 1.8 - rail), np.full(time.size, vdsat)]
     with open(path, "w") as handle:
         for row in range(time.size):
             handle.write(" ".join(f"{time[row]:.6e} {column[row]:.6e}" for column in columns) + "\n")
