@@ -51,6 +51,9 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 {bench.PASS_COPY.format(ldo="xdut.xanalog.xldo")}
+* KLU gives the same waveform to 1 nV in about 60% of Sparse's time; it breaks .noise
+.options klu
+
 .control
 save v(outp) v(outn) v(vreg) v(pass_source) v(pass_drain) i(vsupply) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 50p {data_stop(len(bits)):.4e} 0 100p

@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from shaper import bench
-from shaper.ripple import peak_to_peak
+from shaper.ripple import harmonics, peak_to_peak
 from shaper.session import Session
 from shaper.waves import read_wrdata
 
@@ -52,6 +52,10 @@ def main():
         out = peak_to_peak(time, vectors["out"], SETTLE, PERIODS, RIPPLE_HZ)
         rail_ripple = peak_to_peak(time, vectors["rail"], SETTLE, PERIODS, RIPPLE_HZ)
         print(f"rail_ripple_mvpp = {1e3 * rail_ripple:.4f}")
+
+        # A device that switches with the ripple shows as harmonics that the small-signal rejection can't.
+        for order, amplitude in harmonics(time, vectors["out"], SETTLE, PERIODS, RIPPLE_HZ).items():
+            print(f"ripple_h{order}_mvpp = {1e3 * amplitude:.4f}")
         print(f"ripple_mvpp = {1e3 * out:.4f}")
 
 

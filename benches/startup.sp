@@ -46,6 +46,9 @@ epass_gate pass_gate 0 xana.xldo.gate_pass 0 1
 epass_drain pass_drain 0 xana.xldo.vreg_pass 0 1
 xpass_copy pass_drain pass_gate pass_source pass_source sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=116 as=116 pd=829 ps=829
 
+* KLU gives the same waveform to 1 nV in about 60% of Sparse's time; it breaks .noise
+.options klu
+
 .control
 save vdd vreg pass_source pass_drain @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 130u 0 50n

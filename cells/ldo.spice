@@ -14,9 +14,10 @@ rgate_tie gate gate_pass sky130_fd_pr__res_generic_m5 w=2 l=140
 * supply to the pass device's source plate, 40 um of met5 40 um wide
 rfeed_vdd_pass vdd vdd_pass sky130_fd_pr__res_generic_m5 w=40 l=40
 
-* vreg from the drain plate to the array's feed points, 60 um of met5 50 um wide
-* Every mV dropped here comes out of the pass device's margin, so it stays under 0.07 ohm hot.
-rfeed_vreg_array vreg_pass vreg sky130_fd_pr__res_generic_m5 w=50 l=60
+* vreg from the drain plate to the array's three feed points, each 60 um of met5 16 um wide,
+* carried here in parallel. Every mV dropped here comes out of the pass device's margin,
+* so it stays under 0.07 ohm hot.
+rfeed_vreg_array vreg_pass vreg sky130_fd_pr__res_generic_m5 w=48 l=60
 * from the array's feed to the decap beside it, 40 um of met5 40 um wide
 rfeed_vreg_decap vreg vreg_decap sky130_fd_pr__res_generic_m5 w=40 l=40
 * divider's top sensed where vreg enters the array, 150 um of 1 um met4

@@ -29,8 +29,9 @@ xpre_bal1 vpd vss_array bal1 drive_bal1 predriver
 * output array
 xdac vreg vss_array drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_bal0 drive_bal1 outp outn dac_array
 
-* returns to the vss pin on met4, the array's (with its pre-drivers) 60 um long and 50 um wide
-rfeed_vss_array vss_array vss sky130_fd_pr__res_generic_m4 w=50 l=60
+* returns to the vss pin on met4, the array's (with its pre-drivers) from its three feed
+* points, each 60 um long and 16 um wide, carried here in parallel
+rfeed_vss_array vss_array vss sky130_fd_pr__res_generic_m4 w=48 l=60
 rfeed_vss_bias vss_bias vss sky130_fd_pr__res_generic_m4 w=2 l=150
 
 * wire estimates: 150 um of met2 from the logic to each pre-driver

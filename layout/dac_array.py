@@ -10,7 +10,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from shapes import Canvas  # noqa: E402
-from straps import read_lef, strap_ohms  # noqa: E402
+from straps import rail_feed_ohms, read_lef, run_ohms, stack_ohms, strap_ohms  # noqa: E402
 
 # devices
 GATE = 0.15
@@ -60,6 +60,10 @@ BUS_W = MID - BUS_GAP / 2 - LABEL_STRIP
 
 ORDER = ["dummy", "n5", "p3", "p1", "n2", "p4", "bal0", "p0", "n0", "bal1", "n4", "p2", "n1", "n3", "p5", "dummy"]
 ROW_W = len(ORDER) * SLOT_W
+
+# the feeds that the assembly will draw to the three ports of each rail, equal in length
+# (layer, length, width); cells/ldo.spice and cells/shaper_analog.spice carry the three in parallel
+PLANNED_FEEDS = {"vreg": ("met5", 60.0, 16.0), "vss": ("met4", 60.0, 16.0)}
 PORTS = ["vreg", "vss"] + [f"p{i}" for i in range(6)] + [f"n{i}" for i in range(6)] + ["bal0", "bal1", "outp", "outn"]
 
 # head nets of each kind of slot: level -> (left column, right column)
@@ -302,6 +306,17 @@ def main():
         print(f"{name:5s} {text}")
     for net, values in spread.items():
         print(f"{net} worst {max(values):.3f} ohm, spread {max(values) - min(values):.3f} ohm")
+
+    # the same straps behind the planned feeds, one branch to each feed point from a common node
+    centres = [number * SLOT_W + SLOT_W / 2 for number, name in enumerate(ORDER) if name != "dummy"]
+    units = [name for name in ORDER if name != "dummy"]
+    for net, rail, (layer, length, width) in (("vreg", vreg_rail, PLANNED_FEEDS["vreg"]),
+                                              ("vss", vss_rail, PLANNED_FEEDS["vss"])):
+        branch = run_ohms(tech, layer, length, width)
+        along = rail_feed_ohms(centres, feeds, branch, tech["sheet"]["met4"] / (rail[3] - rail[1]))
+        values = [stack_ohms(tech, stacks[ORDER.index(name)][net]) + ohms for name, ohms in zip(units, along)]
+        print(f"{net} planned feed: three {length:.0f} um branches of {width:.0f} um {layer}, {branch:.3f} ohm each; "
+              f"worst {max(values):.3f} ohm, spread {max(values) - min(values):.3f} ohm (budget 0.3)")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 
 import re
 
+import numpy as np
+
 ROUTING = ("met1", "met2", "met3", "met4", "met5")
 CUTS = ("mcon", "via", "via2", "via3", "via4")
 
@@ -52,3 +54,37 @@ def run_ohms(tech, layer, length, width):
 def strap_ohms(tech, cuts, layer, length, width):
     """A unit's strap: its via stack, then the bus from the stack to the nearest port."""
     return stack_ohms(tech, cuts) + run_ohms(tech, layer, length, width)
+
+
+def rail_feed_ohms(taps, feeds, branch_ohms, ohms_per_um):
+    """Resistance from a common feed node to each tap on a straight rail.
+
+    The rail is a line along x with ohms_per_um of resistance; each feed point
+    joins it to the common node through branch_ohms. Returns one value a tap,
+    in the order given.
+    """
+    if not taps or not feeds:
+        raise ValueError("need at least one tap and one feed")
+    if branch_ohms < 0 or ohms_per_um <= 0:
+        raise ValueError(f"bad rail: branch {branch_ohms} ohm, {ohms_per_um} ohm/um")
+    points = sorted(set(float(x) for x in list(taps) + list(feeds)))
+    index = {x: number for number, x in enumerate(points)}
+    size = len(points)
+    conductance = np.zeros((size, size))
+
+    def join(a, b, ohms):
+        if ohms <= 0:
+            raise ValueError("two points of the rail coincide with no resistance")
+        conductance[a, a] += 1 / ohms
+        conductance[b, b] += 1 / ohms
+        conductance[a, b] -= 1 / ohms
+        conductance[b, a] -= 1 / ohms
+
+    for a, b in zip(points, points[1:]):
+        join(index[a], index[b], ohms_per_um * (b - a))
+    # the common node is ground, so a branch only adds to its feed's diagonal
+    for x in feeds:
+        node = index[float(x)]
+        conductance[node, node] += 1 / max(branch_ohms, 1e-9)
+    resistance = np.linalg.inv(conductance)
+    return [float(resistance[index[float(x)], index[float(x)]]) for x in taps]

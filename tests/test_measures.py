@@ -4,7 +4,7 @@ import pytest
 from shaper.encoder import differential_level, symbol_units
 from shaper.levels import level_errors_pct, worst_level_error_pct
 from shaper.prbs import prbs
-from shaper.ripple import peak_to_peak
+from shaper.ripple import harmonics, peak_to_peak
 from shaper.symbols import decode
 from shaper.waves import read_wrdata
 
@@ -100,3 +100,42 @@ def test_read_wrdata(tmp_path):
             read_wrdata(CASES / name, ["a", "b"])
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "missing.txt", ["a", "b"])
+
+
+def ripple_record(third_pp=0.0, offset=0.4, points=300):
+    """Two periods of settling and four of ripple at 10 MHz, on an uneven time axis."""
+    steps = np.linspace(0, 1, 6 * points + 1) ** 1.05
+    time = 0.6e-6 * steps
+    phase = 2 * np.pi * 10e6 * time
+    value = offset + 1.5e-3 * np.sin(phase + 0.3) + third_pp / 2 * np.sin(3 * phase)
+    return time, value
+
+
+def test_harmonics_of_a_pure_sine():
+    time, value = ripple_record()
+    found = harmonics(time, value, 0.2e-6, 4, 10e6)
+    assert found[1] == pytest.approx(3e-3, rel=1e-3)
+    assert found[2] < 1e-6
+    assert found[3] < 1e-6
+
+
+def test_harmonics_with_a_known_third():
+    time, value = ripple_record(third_pp=1e-3)
+    found = harmonics(time, value, 0.2e-6, 4, 10e6)
+    assert found[1] == pytest.approx(3e-3, rel=1e-3)
+    assert found[2] < 1e-6
+    assert found[3] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_harmonics_refuse_garbage():
+    time, value = ripple_record()
+    with pytest.raises(ValueError):
+        harmonics(time, value, 0.4e-6, 4, 10e6)
+    with pytest.raises(ValueError):
+        harmonics(time, value[:-1], 0.2e-6, 4, 10e6)
+    broken = value.copy()
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        harmonics(time, broken, 0.2e-6, 4, 10e6)
+    with pytest.raises(ValueError):
+        harmonics(time[::-1], value, 0.2e-6, 4, 10e6)

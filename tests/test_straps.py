@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from layout.straps import read_lef, stack_ohms, strap_ohms
+from layout.straps import rail_feed_ohms, read_lef, stack_ohms, strap_ohms
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -63,3 +63,32 @@ def test_kit_lef_has_every_value():
     tech = read_lef(path)
     assert tech["sheet"]["met1"] == pytest.approx(0.125)
     assert tech["cut"]["via"] == pytest.approx(4.5)
+
+
+def test_rail_fed_from_one_end():
+    # 0.01 ohm/um over 100 um, behind a 0.2 ohm branch
+    ohms = rail_feed_ohms([100.0, 50.0], [0.0], 0.2, 0.01)
+    assert ohms == pytest.approx([1.2, 0.7], rel=1e-9)
+
+
+def test_rail_fed_from_both_ends():
+    # each half of the line in series with its branch, the two halves in parallel
+    ohms = rail_feed_ohms([50.0], [0.0, 100.0], 0.2, 0.01)
+    assert ohms == pytest.approx([0.35], rel=1e-9)
+    assert ohms != pytest.approx([0.7], rel=0.01)
+
+
+def test_rail_taps_in_either_order():
+    forward = rail_feed_ohms([10.0, 90.0], [0.0, 50.0, 100.0], 0.1, 0.02)
+    backward = rail_feed_ohms([90.0, 10.0], [0.0, 50.0, 100.0], 0.1, 0.02)
+    assert forward == pytest.approx(backward[::-1], rel=1e-12)
+    assert forward[0] == pytest.approx(forward[1], rel=1e-9)
+
+
+def test_rail_refuses_garbage():
+    with pytest.raises(ValueError):
+        rail_feed_ohms([], [0.0], 0.1, 0.01)
+    with pytest.raises(ValueError):
+        rail_feed_ohms([10.0], [0.0], 0.1, 0.0)
+    with pytest.raises(ValueError):
+        rail_feed_ohms([10.0], [0.0], -0.1, 0.01)
