@@ -5,7 +5,7 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: setup build logic layout main flow test pytest signoff blocks crossings prbs9-full spectrum-full datasheet clean
+.PHONY: setup build logic layout main flow test pytest signoff blocks crossings ripple-search prbs9-full spectrum-full datasheet clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -141,3 +141,7 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# nominal ripple runs over the ranges, looking for the least supply rejection
+ripple-search: build
+	signoff sim benches/ranges.toml ripple -j 2 --out build/signoff/ripple_search

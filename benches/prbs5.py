@@ -13,7 +13,7 @@ from shaper.prbs import prbs
 from shaper.session import Session, run_batch
 from shaper.stimulus import BIT_TIME, DATA_START, data_pwl, data_stop, pwl_source, steady_state
 from shaper.waves import read_wrdata
-from shaper.wholecircuit import figures, report
+from shaper.wholecircuit import COLUMNS, figures, report
 
 PERIODS = 2
 # The logic's cells come from the kit's own transistor netlists.
@@ -55,9 +55,9 @@ cloadn outn 0 1p
 .options klu
 
 .control
-save v(outp) v(outn) v(vreg) v(pass_source) v(pass_drain) i(vsupply) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+save v(outp) v(outn) v(vreg) v(pass_source) v(pass_drain) v(xdut.xanalog.vpd) i(vsupply) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 50p {data_stop(len(bits)):.4e} 0 100p
-wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(pass_source)-v(pass_drain) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata prbs5.txt v(outp)-v(outn) v(vreg) i(vsupply) v(pass_source)-v(pass_drain) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat] v(xdut.xanalog.vpd)
 .endc
 .end
 """
@@ -74,7 +74,7 @@ def agreement(path, bits, parameters, folder, latency_cycles):
     before the data does, so it never reads the fill of the register or the
     tail after the last bit.
     """
-    time, vectors = read_wrdata(path, ["out", "rail", "current", "pass_vds", "vdsat"])
+    time, vectors = read_wrdata(path, COLUMNS)
     period = len(bits) * BIT_TIME
     start = DATA_START + (len(bits) // 2) * BIT_TIME
     samples = model.SAMPLES_PER_SYMBOL * model.SYMBOLS_PER_BIT * len(bits)

@@ -46,8 +46,8 @@ xpass_copy pass_drain pass_gate pass_source pass_source sky130_fd_pr__pfet_01v8 
 .options klu
 
 .control
-save v(outp) v(outn) v(vreg) v(pass_source) v(pass_drain) i(vsupply) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+save v(outp) v(outn) v(vreg) v(pass_source) v(pass_drain) v(xdut.xanalog.vpd) i(vsupply) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 tran 50p 1066n 0 100p
-wrdata prbs9.txt v(outp)-v(outn) v(vreg) i(vsupply) v(pass_source)-v(pass_drain) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata prbs9.txt v(outp)-v(outn) v(vreg) i(vsupply) v(pass_source)-v(pass_drain) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat] v(xdut.xanalog.vpd)
 .endc
 .end

@@ -20,6 +20,7 @@ from shaper.loopgain import read_columns  # noqa: E402
 from shaper.settling import read_waveform, rising_edge  # noqa: E402
 from shaper.stimulus import BIT_TIME, DATA_START  # noqa: E402
 from shaper.waves import read_wrdata  # noqa: E402
+from shaper.wholecircuit import COLUMNS  # noqa: E402
 
 SIZE = (6, 3.5)
 DPI = 100
@@ -66,7 +67,7 @@ def level_marks(out):
 
 def plot_staircase(build, run, path):
     folder = run_folder(build, "prbs9", "tt")
-    time, vectors = read_wrdata(os.path.join(folder, "prbs9.txt"), ["out", "rail", "current", "pass_vds", "vdsat"])
+    time, vectors = read_wrdata(os.path.join(folder, "prbs9.txt"), COLUMNS)
     out = vectors["out"]
     start = DATA_START + STAIRCASE_FIRST_BIT * BIT_TIME
     stop = start + STAIRCASE_BITS * BIT_TIME

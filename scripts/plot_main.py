@@ -15,12 +15,13 @@ import numpy as np
 from shaper.prbs import prbs
 from shaper.stimulus import BIT_TIME, DATA_START
 from shaper.waves import read_wrdata
+from shaper.wholecircuit import COLUMNS
 
 BITS = 128
 
 
 def main(waves, folder):
-    time, vectors = read_wrdata(waves, ["out", "rail", "current", "supply", "vdsat"])
+    time, vectors = read_wrdata(waves, COLUMNS)
     out = vectors["out"]
 
     figure, axis = plt.subplots(figsize=(7, 3))

@@ -16,6 +16,7 @@ from shaper.prbs import prbs
 from shaper.stimulus import BIT_TIME, CLOCK_PERIOD, DATA_START, FIRST_SAMPLE, steady_state
 from shaper.symbols import decode
 from shaper.waves import read_wrdata
+from shaper.wholecircuit import COLUMNS
 
 PERIOD_BITS = 511
 # the window starts after this many bits, once the register and the rail are in steady state
@@ -34,7 +35,7 @@ def transistor_figures(path, bit_count):
     """
     if bit_count < PERIOD_BITS + 2 * LEAD_BITS:
         raise ValueError(f"{bit_count} bits hold no steady-state period")
-    time, vectors = read_wrdata(path, ["out", "rail", "current", "supply", "vdsat"])
+    time, vectors = read_wrdata(path, COLUMNS)
     bits = prbs(9, bit_count)
     units = np.array(symbol_units(bits))
     found = decode(time, vectors["out"], FIRST_SAMPLE, CLOCK_PERIOD, list(units), 1.2)

@@ -25,7 +25,7 @@ def write_record(path, levels):
     rows.append((edges[-1] + 20 * CLOCK_PERIOD, levels[units[-1]]))
     with open(path, "w") as handle:
         for time, value in rows:
-            handle.write(" ".join(f"{time:.12e} {column:.9e}" for column in (value, 1.2, -0.014, 1.8, 0.1)) + "\n")
+            handle.write(" ".join(f"{time:.12e} {column:.9e}" for column in (value, 1.2, -0.014, 0.6, 0.1, 1.19)) + "\n")
 
 
 def ideal_levels(swing=1.2):

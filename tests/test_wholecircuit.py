@@ -9,14 +9,16 @@ from shaper.wholecircuit import figures
 BITS = prbs(5, 31)
 
 
-def write_run(path, rail=1.2, vdsat=0.2, current=-10e-3, latency=3):
+def write_run(path, rail=1.2, vdsat=0.2, current=-10e-3, latency=3, vpd_dip=0.0):
     units = symbol_units(BITS)
     time = np.arange(0, data_stop(len(BITS)), CLOCK_PERIOD / 20)
     out = np.full(time.size, differential_level(0, 1.2))
     for index, count in enumerate(units):
         out[time >= FIRST_SAMPLE + (index + latency) * CLOCK_PERIOD + 0.5e-9] = differential_level(count, 1.2)
     columns = [out, np.full(time.size, rail), np.full(time.size, current),
-               np.full(time.size, 1.8 - rail), np.full(time.size, vdsat)]
+               np.full(time.size, 1.8 - rail), np.full(time.size, vdsat), np.full(time.size, rail - 0.01)]
+    # one dip of vpd well inside the data
+    columns[5][(time > FIRST_SAMPLE + 10 * CLOCK_PERIOD) & (time < FIRST_SAMPLE + 11 * CLOCK_PERIOD)] -= vpd_dip
     with open(path, "w") as handle:
         for row in range(time.size):
             handle.write(" ".join(f"{time[row]:.6e} {column[row]:.6e}" for column in columns) + "\n")
@@ -52,3 +54,10 @@ def test_guard_rail_error_and_limits():
     assert guard.rail_error_pct(0.6 * 2 * (1 + 0.0075 * 15) * 0.99, 31) == pytest.approx(-1.0)
     assert guard.holds(1.4, 10) and guard.holds(-1.4, 10)
     assert not guard.holds(1.6, 10) and not guard.holds(-1.6, 10) and not guard.holds(0.0, -1)
+
+
+def test_vpd_droop(tmp_path):
+    flat = figures(write_run(tmp_path / "flat.txt"), BITS, 16, 1.8)
+    dipped = figures(write_run(tmp_path / "dip.txt", vpd_dip=0.04), BITS, 16, 1.8)
+    assert flat["vpd_droop_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert dipped["vpd_droop_mv"] == pytest.approx(40.0, rel=1e-6)

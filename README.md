@@ -9,7 +9,11 @@ The levels come from a voltage-mode DAC with non-binary weights. Each side has s
               |                                         |
  vref 0.6 V --+--> [ldo] <-- trim[4:0], en  <-- [bias] <-- en
               |      | vreg, vpd                        |
- clk 500 MHz -+-> clkbuf -> [shaper_logic] --14 unit bits--> [predriver] x14 --> [dac_array] --> o## Results
+ clk 500 MHz -+-> clkbuf -> [shaper_logic] --14 unit bits--> [predriver] x14 --> [dac_array] --> outp, outn
+ data 125 Mb/s, rst_n       (sky130_fd_sc_hd, on vdd)        (on vpd)           (on vreg)     100 ohm differential
+```
+
+## Results
 
 All figures below come from the CI run of commit 197a44d (`.ci/run` on a clean clone with an empty HOME and TERM unset, which runs the tests and then `signoff run` on every configuration in `signoff/`). Every configuration ended in SIGNOFF PASS, and `signoff/pending` is empty. Later commits change only documents, the datasheet's generator with its tests, plots, and code comments, plus one refactor that leaves the benches' decks as they were: the prbs5 deck generated before and after it is the same text, and a dac_block run at tt after it gave the same skews to 0.01 ps. Every leaf of the analog core is drawn, extracted with capacitance only and its parallel fingers merged (`layout/merge_fingers.py`), and every bench of `signoff/shaper.toml` and `signoff/crossings.toml` simulates those extracted netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner.
 
