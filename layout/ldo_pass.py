@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from straps import read_lef, run_ohms, stack_ohms  # noqa: E402
+from straps import bus_ohms, comb, derated, read_kit_corner, read_lef, stack_ohms  # noqa: E402
 
 # finger cell: two mirrored rows of 20 fingers about a shared source bus
 GATE = 0.5
@@ -20,9 +20,12 @@ CELL_H = 22.8
 DIFF_X = 1.5
 DIFF_END = DIFF_X + FINGERS * PITCH + SD
 BUS_X = (1.3, 17.9)
+DRAIN_MET3 = (2.0, 17.2)
 GATE_LINE = (0.3, 0.9)
-VDD_LANE = (0.2, 8.9)
-DRAIN_LANE = (9.3, 18.0)
+GATE_MET2 = (0.3, 0.9)
+GATE_MET3 = (0.3, 0.9)
+VDD_LANE = (0.0, 8.3)
+DRAIN_LANE = (9.9, 17.0)
 LOW_DRAIN = (0.0, 1.5)
 LOW_BAR = (1.8, 2.2)
 LOW_DIFF = 2.5
@@ -38,12 +41,25 @@ ROWS = 5
 DIODE_COLUMN = 5
 ARRAY_W = COLUMNS * CELL_W
 ARRAY_H = ROWS * CELL_H
-PLATE_GAP = 1.6
-MID = ARRAY_H / 2
+
+# met5 strips over the lanes, each net's own, 1.6 um apart
+VDD_STRIP = (0.0, 8.0)
+DRAIN_STRIP = (9.9, 16.6)
+MET5_SPACE = 1.6
+
+# above the array: the gate bus and the diode's tie under the vdd header
+HEADER_MET4 = ARRAY_H + 0.4
+TIE_Y = (ARRAY_H + 0.4, ARRAY_H + 1.4)
+GATE_BUS = (ARRAY_H + 2.0, ARRAY_H + 7.0)
+GATE_STUB = (DIODE_COLUMN * CELL_W + 5.4, DIODE_COLUMN * CELL_W + DRAIN_LANE[0] - 0.4)
+TOP = ARRAY_H + 10.0
+
+# gate of the pass device, the top of the 55 to 66 pF that its operating points give
+GATE_PF = 66.0
 
 # below the array
-TIE_Y = (-1.9, -0.7)
-GATE_BUS = (-3.4, -2.4)
+ROUTE_Y = (-1.3, -0.7)
+VREG_HEADER_TOP = -0.8
 VDD_RAIL = (-6.6, -5.4)
 NTAP_Y = (-6.25, -5.75)
 P_TOP = -7.0
@@ -126,19 +142,26 @@ def finger_rows(canvas):
     canvas.tap_strip("n", DIFF_X, DIFF_END, *TAP_Y)
 
     # buses on met1 to met3, and the lanes above them on met4
+    # The drain buses' met3 stops short of the gate lines at the cell's edges, which it would face on met3.
     counts = {}
-    for name, (y1, y2), lane in (("source", SOURCE_BUS, VDD_LANE), ("low drain", LOW_DRAIN, DRAIN_LANE),
-                                 ("high drain", HIGH_DRAIN, DRAIN_LANE)):
-        for metal in ("met1", "met2", "met3"):
-            rect(metal, BUS_X[0], y1, BUS_X[1], y2)
+    for name, (y1, y2), lane, upper in (("source", SOURCE_BUS, VDD_LANE, BUS_X),
+                                        ("low drain", LOW_DRAIN, DRAIN_LANE, DRAIN_MET3),
+                                        ("high drain", HIGH_DRAIN, DRAIN_LANE, DRAIN_MET3)):
+        rect("met1", BUS_X[0], y1, BUS_X[1], y2)
+        rect("met2", BUS_X[0], y1, BUS_X[1], y2)
+        rect("met3", upper[0], y1, upper[1], y2)
         # Drain buses abut the next cell's, so their cuts keep 0.1 um from the edge
         # and no two arrays come closer than the cut spacing.
         counts[name] = {
             "via": cuts("via", BUS_X[0], y1, BUS_X[1], y2, 0.1),
-            "via2": cuts("via2", BUS_X[0], y1, BUS_X[1], y2, 0.1),
-            "via3": cuts("via3", max(BUS_X[0], lane[0]), y1, min(BUS_X[1], lane[1]), y2, 0.1),
+            "via2": cuts("via2", upper[0], y1, upper[1], y2, 0.1),
+            "via3": cuts("via3", max(upper[0], lane[0]), y1, min(upper[1], lane[1]), y2, 0.1),
         }
-    rect("met2", GATE_LINE[0], 0, GATE_LINE[1], CELL_H)
+
+    # gate line, met2 and met3 joined along the cell; the cuts keep clear of the next cell's
+    rect("met2", GATE_MET2[0], 0, GATE_MET2[1], CELL_H)
+    rect("met3", GATE_MET3[0], 0, GATE_MET3[1], CELL_H)
+    cuts("via2", GATE_MET3[0], 0, GATE_MET3[1], CELL_H, 0.1)
     rect("met4", VDD_LANE[0], 0, VDD_LANE[1], CELL_H)
     rect("met4", DRAIN_LANE[0], 0, DRAIN_LANE[1], CELL_H)
     return counts
@@ -239,19 +262,17 @@ def periphery(canvas):
     via_pad(canvas, inv_en_drain, EN_B_Y)
     via_pad(canvas, inv_enb_drain, EN_ON_Y)
 
-    # pull-up of gate, drain up to the gate bus on met2
-    xs, xd, _ = small_mosfet(canvas, "p", OFF_G_X, P_TOP, 4.0, EN_ON_Y)
-    strip(canvas, xs, P_TOP - 4.1, VDD_RAIL[0] + 0.01)
-    strip(canvas, xd, P_TOP - 4.1, P_TOP + 0.1)
-    via_pad(canvas, xd, P_TOP - 2.0)
-    rect("met2", xd - 0.3, P_TOP - 2.0, xd + 0.3, GATE_BUS[1])
-    off_g_drain = xd
-
-    # pull-up of gate_drv, drain up to the diode column's lane on met4
-    xs, xd, _ = small_mosfet(canvas, "p", OFF_GD_X, P_TOP, 4.0, EN_ON_Y)
-    strip(canvas, xs, P_TOP - 4.1, VDD_RAIL[0] + 0.01)
-    strip(canvas, xd, P_TOP - 4.1, P_TOP + 0.1)
-    via_pad(canvas, xd, P_TOP - 2.0, "met4")
+    # pull-ups of gate and gate_drv, each on met2 to the foot of a gate line
+    # (column 1 for gate, the diode column for gate_drv)
+    for x0, column in ((OFF_G_X, 1), (OFF_GD_X, DIODE_COLUMN)):
+        xs, xd, _ = small_mosfet(canvas, "p", x0, P_TOP, 4.0, EN_ON_Y)
+        strip(canvas, xs, P_TOP - 4.1, VDD_RAIL[0] + 0.01)
+        strip(canvas, xd, P_TOP - 4.1, P_TOP + 0.1)
+        via_pad(canvas, xd, P_TOP - 2.0)
+        line = column * CELL_W
+        rect("met2", xd - 0.3, P_TOP - 2.0, xd + 0.3, ROUTE_Y[1])
+        rect("met2", line + GATE_MET2[0], ROUTE_Y[0], xd + 0.3, ROUTE_Y[1])
+        rect("met2", line + GATE_MET2[0], ROUTE_Y[0], line + GATE_MET2[1], 0)
     off_gd_pad = xs - PAD_SHIFT
 
     # discharge switch, drain to the resistor on met2
@@ -266,16 +287,63 @@ def periphery(canvas):
     # en_b and en_on tracks
     rect("met2", inv_en_drain - 0.3, EN_B_Y - 0.25, dis_gate + 0.25, EN_B_Y + 0.25)
     rect("met2", inv_enb_drain - 0.3, EN_ON_Y - 0.25, off_gd_pad + 0.25, EN_ON_Y + 0.25)
-    return {"en": (en_pad, EN_ON_Y), "off_g_drain": off_g_drain}
+    return {"en": (en_pad, EN_ON_Y)}
 
 
-def strap_bound(tech, plate_run, plate_width, via4, lane_run, lane_width, lanes, cell_cuts, cells):
-    """Resistance of one path from its port to the fingers, each part taken over its whole length:
-    the met5 plate, the via4 into the lanes, the met4 lanes, then each cell's bus stack."""
-    if via4 < 1 or lanes < 1 or cells < 1:
-        raise ValueError(f"path needs via4, lanes and cells: {via4}, {lanes}, {cells}")
-    return (run_ohms(tech, "met5", plate_run, plate_width) + tech["cut"]["via4"] / via4
-            + run_ohms(tech, "met4", lane_run, lane_width) / lanes + stack_ohms(tech, cell_cuts) / cells)
+def bus_steps(feed, taps, ohms_between):
+    """Bus resistance from the feed to the nearest tap, then tap to tap, one list a side, outward."""
+    sides = (sorted((x for x in taps if x < feed), reverse=True), sorted(x for x in taps if x >= feed))
+    steps = []
+    for side in sides:
+        last, run = feed, []
+        for x in side:
+            run.append(ohms_between(last, x))
+            last = x
+        steps.append(run)
+    return steps
+
+
+def wiring(tech, cell_counts, drawn):
+    """Gate and strap resistances of the drawn leaf, each as (effective, far finger)."""
+    sheet, cut = tech["sheet"], tech["cut"]
+    diode_x = DIODE_COLUMN * CELL_W
+    pass_columns = [column * CELL_W for column in range(COLUMNS) if column != DIODE_COLUMN]
+
+    def width(span):
+        return span[1] - span[0]
+
+    def parallel(length, *pieces):
+        return length / sum(width(span) / sheet[layer] for layer, span in pieces)
+
+    # gate: pin on the met4 stub, met3 bus, lines fed from their top ends, one contact a row
+    pin_y = TOP - 1.0
+    stub = (sheet["met4"] * (pin_y - GATE_BUS[1]) / width(GATE_STUB) + cut["via3"] / drawn["stub via3"])
+    bus = bus_steps(sum(GATE_STUB) / 2, [x + sum(GATE_MET3) / 2 for x in pass_columns],
+                    lambda a, b: bus_ohms(tech, [("met3", 0, ARRAY_W, width(GATE_BUS))], a, b))
+    line = parallel(ARRAY_H, ("met2", GATE_MET2), ("met3", GATE_MET3))
+    rise = sheet["met3"] * (GATE_BUS[0] - ARRAY_H) / width(GATE_MET3)
+    row_strap = sheet["met1"] * (DIFF_END - GATE_LINE[0] - 0.1) / 0.34
+    contact = cut["via"] + row_strap / 2 + cut["mcon"] / (FINGERS + 1)
+    effective, far = comb(bus, line, "end", rise, 2 * ROWS, contact)
+    figures = {"gate": (stub + effective, stub + far)}
+
+    # vdd: met5 and met4 header from the middle of its top edge, strip and lane fed from the top
+    header = [("met5", 0, ARRAY_W, TOP - ARRAY_H), ("met4", 0, GATE_STUB[0] - 0.4, TOP - HEADER_MET4),
+              ("met4", diode_x + DRAIN_LANE[1] + 0.4, ARRAY_W, TOP - HEADER_MET4)]
+    bus = bus_steps(ARRAY_W / 2, [column * CELL_W + sum(VDD_STRIP) / 2 for column in range(COLUMNS)],
+                    lambda a, b: bus_ohms(tech, header, a, b))
+    line = parallel(ARRAY_H, ("met5", VDD_STRIP), ("met4", VDD_LANE))
+    figures["vdd"] = comb(bus, line, "end", cut["via4"] / drawn["vdd via4"], ROWS,
+                          stack_ohms(tech, cell_counts["source"]))
+
+    # vreg: met5 header from the middle of its bottom edge, strip and lane fed from the bottom
+    header = [("met5", DRAIN_STRIP[0], ARRAY_W, VREG_HEADER_TOP - BOTTOM)]
+    bus = bus_steps(ARRAY_W / 2, [x + sum(DRAIN_STRIP) / 2 for x in pass_columns],
+                    lambda a, b: bus_ohms(tech, header, a, b))
+    line = parallel(ARRAY_H, ("met5", DRAIN_STRIP), ("met4", DRAIN_LANE))
+    drain_cuts = {name: cell_counts["low drain"][name] + cell_counts["high drain"][name] for name in ("via", "via2", "via3")}
+    figures["vreg"] = comb(bus, line, "end", cut["via4"] / drawn["vreg via4"], ROWS, stack_ohms(tech, drain_cuts))
+    return figures
 
 
 def main():
@@ -283,8 +351,11 @@ def main():
     from shapes import Canvas
 
     out_path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ldo_pass.gds"
-    lef_path = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
-    tech = read_lef(lef_path)
+    kit = os.environ["PDK_ROOT"]
+    tech = read_lef(os.path.join(kit, "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"))
+    models = os.path.join(kit, "sky130A/libs.tech/combined/continuous")
+    hot = derated(tech, read_kit_corner(os.path.join(models, "parameters_res_high.spice"),
+                                        os.path.join(models, "models_resistors.spice"), 125.0))
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -293,46 +364,57 @@ def main():
     cell_counts = finger_rows(Canvas(layout, cell))
     canvas = Canvas(layout, top)
     rect = canvas.rect
+    diode_x = DIODE_COLUMN * CELL_W
 
     # finger array
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(), db.DVector(CELL_W, 0), db.DVector(0, CELL_H),
                                  COLUMNS, ROWS))
     rect("nwell", DIFF_X - 0.6, LOW_DIFF - 1.0, ARRAY_W - CELL_W + DIFF_END + 0.6, ARRAY_H - CELL_H + HIGH_DIFF + FINGER_W + 1.0)
 
-    # vdd plate over the upper half, vreg plate over the lower half and the row below
-    vdd_plate = (0, MID + PLATE_GAP / 2, ARRAY_W, ARRAY_H)
-    vreg_plate = (0, BOTTOM, ARRAY_W, MID - PLATE_GAP / 2)
-    rect("met5", *vdd_plate)
-    rect("met5", *vreg_plate)
-    vdd_via4 = vreg_via4 = 0
+    # Each net's met5 runs only over its own lanes, from a header beyond the array: vdd from the top,
+    # vreg from the row of small devices below. Plates over the other net's lanes cost supply rejection.
+    vdd_bottom = VREG_HEADER_TOP + MET5_SPACE
+    vreg_top = ARRAY_H - MET5_SPACE
+    rect("met5", 0, ARRAY_H, ARRAY_W, TOP)
+    rect("met5", DRAIN_STRIP[0], BOTTOM, ARRAY_W, VREG_HEADER_TOP)
+    drawn = {}
     for column in range(COLUMNS):
         x = column * CELL_W
-        vdd_via4 = canvas.cuts("via4", x + VDD_LANE[0], vdd_plate[1], x + VDD_LANE[1], vdd_plate[3])
+        rect("met5", x + VDD_STRIP[0], vdd_bottom, x + VDD_STRIP[1], ARRAY_H)
+        drawn["vdd via4"] = canvas.cuts("via4", x + VDD_STRIP[0], vdd_bottom, x + VDD_STRIP[1], ARRAY_H)
         if column != DIODE_COLUMN:
-            vreg_via4 = canvas.cuts("via4", x + DRAIN_LANE[0], 0, x + DRAIN_LANE[1], vreg_plate[3])
+            rect("met5", x + DRAIN_STRIP[0], VREG_HEADER_TOP, x + DRAIN_STRIP[1], vreg_top)
+            drawn["vreg via4"] = canvas.cuts("via4", x + DRAIN_STRIP[0], 0, x + DRAIN_STRIP[1], vreg_top)
 
-    # gate lines down to the gate bus; the diode column's line ties to its drain lane
+    # met4 of the vdd header, joined to every vdd lane, open where the gate and gate_drv stubs leave
+    for x1, x2 in ((0, GATE_STUB[0] - 0.4), (diode_x + DRAIN_LANE[1] + 0.4, ARRAY_W)):
+        rect("met4", x1, HEADER_MET4, x2, TOP)
+        canvas.cuts("via4", x1, HEADER_MET4, x2, TOP)
     for column in range(COLUMNS):
-        x = column * CELL_W
-        if column == DIODE_COLUMN:
-            rect("met2", x + GATE_LINE[0], TIE_Y[0], x + GATE_LINE[1], 0)
-            rect("met2", x + GATE_LINE[0], TIE_Y[0], x + DRAIN_LANE[0] + 3.0, TIE_Y[1])
-            canvas.stack(x + DRAIN_LANE[0] + 0.4, TIE_Y[0], x + DRAIN_LANE[0] + 3.0, TIE_Y[1], "met2", "met4")
-        else:
-            rect("met2", x + GATE_LINE[0], GATE_BUS[0], x + GATE_LINE[1], 0)
-    rect("met2", GATE_LINE[0], GATE_BUS[0], ARRAY_W - CELL_W + GATE_LINE[1], GATE_BUS[1])
-    diode_x = DIODE_COLUMN * CELL_W
-    rect("met4", diode_x + DRAIN_LANE[0], P_TOP - 2.4, diode_x + DRAIN_LANE[1], 0)
+        rect("met4", column * CELL_W + VDD_LANE[0], ARRAY_H, column * CELL_W + VDD_LANE[1], HEADER_MET4)
+
+    # gate lines up to the met3 gate bus under the vdd header, and the gate stub at the diode column
+    for x in [column * CELL_W for column in range(COLUMNS) if column != DIODE_COLUMN]:
+        rect("met3", x + GATE_MET3[0], ARRAY_H, x + GATE_MET3[1], GATE_BUS[0])
+    rect("met3", GATE_MET3[0], GATE_BUS[0], ARRAY_W - CELL_W + GATE_MET3[1], GATE_BUS[1])
+    rect("met4", GATE_STUB[0], GATE_BUS[0], GATE_STUB[1], TOP)
+    drawn["stub via3"] = canvas.cuts("via3", GATE_STUB[0], GATE_BUS[0], GATE_STUB[1], GATE_BUS[1])
+
+    # the diode column's gate line ties to its drain lane, which rises to the top edge as gate_drv
+    rect("met3", diode_x + GATE_MET3[0], ARRAY_H, diode_x + GATE_MET3[1], TIE_Y[1])
+    rect("met3", diode_x + GATE_MET3[0], TIE_Y[0], diode_x + DRAIN_LANE[0] + 3.0, TIE_Y[1])
+    canvas.stack(diode_x + DRAIN_LANE[0] + 0.4, TIE_Y[0], diode_x + DRAIN_LANE[0] + 3.0, TIE_Y[1], "met3", "met4")
+    rect("met4", diode_x + DRAIN_LANE[0], ARRAY_H, diode_x + DRAIN_LANE[1], TOP)
 
     pins = periphery(canvas)
 
     # ports, in the schematic's order
     labels = {
-        "vdd": ("met5.pin", ARRAY_W / 2, ARRAY_H - 1.0, 1.0),
+        "vdd": ("met5.pin", ARRAY_W / 2, TOP - 1.0, 1.0),
         "vss": ("met1.pin", INV_EN_X + 1.0, sum(VSS_RAIL) / 2, 0.4),
         "en": ("met2.pin", pins["en"][0], pins["en"][1], 0.2),
-        "gate_drv": ("met4.pin", diode_x + sum(DRAIN_LANE) / 2, -1.5, 1.0),
-        "gate": ("met2.pin", 2.0, sum(GATE_BUS) / 2, 0.4),
+        "gate_drv": ("met4.pin", diode_x + sum(DRAIN_LANE) / 2, TOP - 1.0, 1.0),
+        "gate": ("met4.pin", sum(GATE_STUB) / 2, TOP - 1.0, 1.0),
         "vreg": ("met5.pin", ARRAY_W / 2, BOTTOM + 1.0, 1.0),
     }
     for port in PORTS:
@@ -343,23 +425,23 @@ def main():
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     layout.write(out_path)
 
-    # straps, bounded over the pass device's 50 cells and 10 columns
-    cells = (COLUMNS - 1) * ROWS
     box = top.dbbox()
     print(f"cell {CELL_W:.2f} x {CELL_H:.2f} um, array {ARRAY_W:.1f} x {ARRAY_H:.1f} um, "
           f"leaf {box.width():.1f} x {box.height():.1f} um = {box.width() * box.height():.0f} um2")
     for name, counts in cell_counts.items():
         print(f"{name} bus cuts in a cell: " + ", ".join(f"{count} {cut}" for cut, count in counts.items()))
-    print(f"via4 in a lane: vdd {vdd_via4}, vreg {vreg_via4}")
-    drain_cuts = {cut: cell_counts["low drain"][cut] + cell_counts["high drain"][cut] for cut in ("via", "via2", "via3")}
-    vdd_ohms = strap_bound(tech, vdd_plate[3] - vdd_plate[1], ARRAY_W, vdd_via4 * (COLUMNS - 1),
-                           vdd_plate[1] - sum(SOURCE_BUS) / 2, VDD_LANE[1] - VDD_LANE[0], COLUMNS - 1,
-                           cell_counts["source"], cells)
-    vreg_ohms = strap_bound(tech, vreg_plate[3] - vreg_plate[1], ARRAY_W, vreg_via4 * (COLUMNS - 1),
-                            ARRAY_H - CELL_H + sum(HIGH_DRAIN) / 2 - vreg_plate[3],
-                            DRAIN_LANE[1] - DRAIN_LANE[0], COLUMNS - 1, drain_cuts, cells)
-    print(f"vdd to pass device {vdd_ohms:.4f} ohm, {14 * vdd_ohms:.2f} mV at 14 mA")
-    print(f"pass device to vreg {vreg_ohms:.4f} ohm, {14 * vreg_ohms:.2f} mV at 14 mA")
+    print(f"via4 in a strip: vdd {drawn['vdd via4']}, vreg {drawn['vreg via4']}; via3 in the gate stub {drawn['stub via3']}")
+
+    # The vdd path also feeds the diode, 1.4 mA in its own column, so 15.4 mA flows in the vdd pin.
+    for corner, values in (("typical", tech), ("125 C, res high", hot)):
+        figures = wiring(values, cell_counts, drawn)
+        effective, far = figures["gate"]
+        print(f"gate wiring ({corner}): {effective:.3f} ohm effective, {far:.3f} ohm to the far fingers, "
+              f"Elmore delay {far * GATE_PF * 1e-3:.3f} ns into {GATE_PF:.0f} pF")
+        for name, path, milliamps in (("vdd", "vdd to pass device", 15.4), ("vreg", "pass device to vreg", 14.0)):
+            mean, far = figures[name]
+            print(f"{path} ({corner}): {far:.4f} ohm to the far finger, {mean:.4f} ohm mean, "
+                  f"{far * milliamps:.2f} mV at {milliamps} mA")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from layout.straps import read_lef, stack_ohms, strap_ohms
+from layout.straps import bus_ohms, comb, derated, read_kit_corner, read_lef, stack_ohms, strap_ohms
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -57,7 +57,91 @@ def test_bus_of_no_width_fails(tech):
         strap_ohms(tech, {"via4": 4}, "met4", 10.0, 0.0)
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit")
+def test_line_fed_from_its_end():
+    # one uniformly loaded line of 3 ohm: a third seen at the feed, half to the far end
+    effective, far = comb([[0.0]], 3.0, "end")
+    assert effective == pytest.approx(1.0, rel=1e-9)
+    assert far == pytest.approx(1.5, rel=1e-9)
+
+
+def test_line_fed_from_its_centre():
+    effective, far = comb([[0.0]], 3.0, "centre")
+    assert effective == pytest.approx(3.0 / 12, rel=1e-9)
+    assert far == pytest.approx(3.0 / 8, rel=1e-9)
+    # a factor of 2, or the end figure, is caught
+    end_effective, _ = comb([[0.0]], 3.0, "end")
+    assert effective != pytest.approx(2 * 3.0 / 12, rel=0.01)
+    assert effective != pytest.approx(end_effective, rel=0.01)
+
+
+def test_bus_of_two_teeth_by_hand():
+    # 1 ohm to the first tooth, 2 ohm on to the second, teeth of 6 ohm fed from their ends,
+    # four tips a tooth behind 0.8 ohm each
+    effective, far = comb([[1.0, 2.0]], 6.0, "end", tips=4, tip_ohms=0.8)
+    assert effective == pytest.approx(1.0 + 2.0 / 4 + 2 * (2.0 / 4) + 8 * 0.8 / 64, rel=1e-9)
+    assert far == pytest.approx(1.0 + 2.0 / 2 + 3.0 / 2 + 0.8 / 8, rel=1e-9)
+
+
+def test_far_side_is_the_worse_in_either_order():
+    # the same two sides swapped give the same figures, from the longer side
+    one = comb([[0.5], [0.1, 0.4]], 2.0, "end", root_ohms=0.2)
+    other = comb([[0.1, 0.4], [0.5]], 2.0, "end", root_ohms=0.2)
+    assert one == pytest.approx(other, rel=1e-12)
+    # three teeth of a third each: the two-step side (0.2) beats the one-step side (0.5 / 3)
+    assert one[1] == pytest.approx(0.1 * 2 / 3 + 0.4 / 3 + (0.2 + 2.0 / 2) / 3, rel=1e-9)
+
+
+def test_comb_refuses_bad_input():
+    with pytest.raises(ValueError):
+        comb([[0.0]], 3.0, "middle")
+    with pytest.raises(ValueError):
+        comb([[], []], 3.0, "end")
+    with pytest.raises(ValueError):
+        comb([[0.1, -0.2]], 3.0, "end")
+    with pytest.raises(ValueError):
+        comb([[0.1]], float("nan"), "end")
+
+
+def test_bus_of_parallel_pieces(tech):
+    # 10 um of met5 2 um wide over 0 to 20 um, with 1 um of met4 beside it over the second half
+    pieces = [("met5", 0.0, 20.0, 2.0), ("met4", 10.0, 20.0, 1.0)]
+    both = 1 / (2.0 / 0.0285 + 1.0 / 0.047)
+    assert bus_ohms(tech, pieces, 5.0, 15.0) == pytest.approx(5 * 0.0285 / 2 + 5 * both, rel=1e-9)
+    assert bus_ohms(tech, pieces, 15.0, 5.0) == pytest.approx(bus_ohms(tech, pieces, 5.0, 15.0), rel=1e-12)
+    with pytest.raises(ValueError):
+        bus_ohms(tech, pieces, 15.0, 25.0)
+
+
+def test_kit_corner_factors():
+    parameters = os.path.join(CASES, "kit_res_high.spice")
+    models = os.path.join(CASES, "kit_res_models.spice")
+    factors = read_kit_corner(parameters, models, 30.0)
+    assert factors["met4"] == pytest.approx(0.053 / 0.046, rel=1e-6)
+    assert factors["via4"] == pytest.approx(6.623 / 3.41, rel=1e-6)
+    hot = read_kit_corner(parameters, models, 125.0)
+    assert hot["met4"] == pytest.approx(0.053 / 0.046 * (1 + 3.424e-3 * 95 - 7.739e-7 * 95 ** 2), rel=1e-6)
+    assert hot["mcon"] == pytest.approx(18.61 / 9.3 * (1 + 1.067e-3 * 95 - 5.324e-6 * 95 ** 2), rel=1e-6)
+
+
+def test_kit_corner_missing_or_garbled_fails():
+    models = os.path.join(CASES, "kit_res_models.spice")
+    with pytest.raises(ValueError, match="via4"):
+        read_kit_corner(os.path.join(CASES, "kit_res_high_no_via4.spice"), models, 125.0)
+    with pytest.raises(ValueError, match="via2"):
+        read_kit_corner(os.path.join(CASES, "kit_res_high_garbled.spice"), models, 125.0)
+
+
+def test_derated_values(tech):
+    factors = {name: 2.0 for name in ("met1", "met2", "met3", "met4", "met5", "mcon", "via", "via2", "via3", "via4")}
+    factors["met5"] = 1.5
+    hot = derated(tech, factors)
+    assert hot["sheet"]["met5"] == pytest.approx(1.5 * 0.0285)
+    assert hot["cut"]["via4"] == pytest.approx(2 * 0.38)
+    del factors["via"]
+    with pytest.raises(ValueError, match="via"):
+        derated(tech, factors)
+
+
 def test_kit_lef_has_every_value():
     path = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     tech = read_lef(path)
