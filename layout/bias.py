@@ -45,7 +45,7 @@ MAIN_END = N_X + len(N_ORDER) * N_PITCH
 
 # source resistor, body drawn 0.16 um short of the schematic's l
 RES_W = 0.69
-RES_BODY = 17.34
+RES_BODY = 16.84
 RES_HEAD = 2.16
 RES_X = N_X + 4 * N_PITCH + SD / 2 - 1.6   # the ns head under the diode, the centre of the k sources
 
@@ -58,16 +58,17 @@ DEC_Y = -7.2                                # bottom of its diffusion
 DEC_RAIL = (DEC_Y - 1.8, DEC_Y - 0.6)
 DEC_BUS = DEC_Y + DEC_W + 0.35
 
-# enable, start-up and power-down: name, kind, w, l, drain, gate
+# enable, start-up and power-down: name, kind, w, l, drain, gate, fingers; the start-up's pull-down
+# (two fingers of 4 by 0.5 um on ng) outruns its pull-up (0.42 by 8 um) many times over
 SMALL = [
-    ("xoff_ng", "n", 1.0, 0.15, "ng", "en_b"),
-    ("xen_inv_n", "n", 1.0, 0.15, "en_b", "en"),
-    ("xoff_su", "n", 1.0, 0.15, "su", "en_b"),
-    ("xsu_n", "n", 1.0, 1.0, "su", "ng"),
-    ("xsu_kick", "n", 1.0, 1.0, "pg", "su"),
-    ("xen_inv_p", "p", 2.0, 0.15, "en_b", "en"),
-    ("xoff_pg", "p", 1.0, 0.15, "pg", "en"),
-    ("xsu_p", "p", 1.0, 8.0, "su", "en_b"),
+    ("xoff_ng", "n", 1.0, 0.15, "ng", "en_b", 1),
+    ("xen_inv_n", "n", 1.0, 0.15, "en_b", "en", 1),
+    ("xoff_su", "n", 1.0, 0.15, "su", "en_b", 1),
+    ("xsu_n", "n", 4.0, 0.5, "su", "ng", 2),
+    ("xsu_kick", "n", 1.0, 1.0, "pg", "su", 1),
+    ("xen_inv_p", "p", 2.0, 0.15, "en_b", "en", 1),
+    ("xoff_pg", "p", 1.0, 0.15, "pg", "en", 1),
+    ("xsu_p", "p", 0.42, 8.0, "su", "en_b", 1),
 ]
 TRACKS = {"en": L_EN, "en_b": L_ENB, "su": L_SU, "ng": L_NG_P, "pg": L_PG}
 
@@ -229,28 +230,29 @@ def main():
     # enable, start-up and power-down beside the matched rows
     x = MAIN_END + 2.5
     spans = {}
-    for name, kind, width, length, drain_net, gate_net in SMALL:
+    for name, kind, width, length, drain_net, gate_net, fingers in SMALL:
         cell = unit(layout, name, kind, width, length)
-        right = 2 * SD + length
-        source, drain, pad = x + SD / 2, x + right - SD / 2, x + PAD_X
-        if kind == "n":
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, N_Y)))
-            rect("met1", source - 0.115, VSS_RAIL[1] - 0.1, source + 0.115, N_Y)
-            gate_y = N_Y + width + 0.45
-            rect("met1", drain - 0.115, N_Y + width, drain + 0.115, TRACKS[drain_net] + 0.16)
-        else:
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, x, P_Y + width)))
-            rect("met1", source - 0.115, P_Y + width, source + 0.115, VDD_RAIL[0] + 0.1)
-            gate_y = P_Y - 0.45
-            rect("met1", drain - 0.115, TRACKS[drain_net] - 0.16, drain + 0.115, P_Y)
-        via(drain, TRACKS[drain_net])
-        low, high = sorted((gate_y, TRACKS[gate_net]))
-        rect("met1", pad - 0.13, low - 0.16, pad + 0.13, high + 0.16)
-        via(pad, TRACKS[gate_net])
-        for net, point in ((drain_net, drain), (gate_net, pad)):
-            first, last = spans.get(net, (point, point))
-            spans[net] = (min(first, point), max(last, point))
-        x += right + 1.6
+        for _ in range(fingers):
+            right = 2 * SD + length
+            source, drain, pad = x + SD / 2, x + right - SD / 2, x + PAD_X
+            if kind == "n":
+                top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, N_Y)))
+                rect("met1", source - 0.115, VSS_RAIL[1] - 0.1, source + 0.115, N_Y)
+                gate_y = N_Y + width + 0.45
+                rect("met1", drain - 0.115, N_Y + width, drain + 0.115, TRACKS[drain_net] + 0.16)
+            else:
+                top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, x, P_Y + width)))
+                rect("met1", source - 0.115, P_Y + width, source + 0.115, VDD_RAIL[0] + 0.1)
+                gate_y = P_Y - 0.45
+                rect("met1", drain - 0.115, TRACKS[drain_net] - 0.16, drain + 0.115, P_Y)
+            via(drain, TRACKS[drain_net])
+            low, high = sorted((gate_y, TRACKS[gate_net]))
+            rect("met1", pad - 0.13, low - 0.16, pad + 0.13, high + 0.16)
+            via(pad, TRACKS[gate_net])
+            for net, point in ((drain_net, drain), (gate_net, pad)):
+                first, last = spans.get(net, (point, point))
+                spans[net] = (min(first, point), max(last, point))
+            x += right + 1.6
     width_total = x
     for net in ("en", "en_b", "su"):
         track(TRACKS[net], spans[net][0] - 0.13, spans[net][1] + 0.13)
