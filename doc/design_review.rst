@@ -346,3 +346,37 @@ Before each leaf of the rest of the core was drawn, its floorplan was read by a 
      - misses a project row
      - Answered with the kit's own simulation of the extracted string: the worst code is 0.194% at ss_cold and 0.213% at ff_hot (mean plus 3 sigma over 30 seeds), against 0.268% for the schematic at ff_hot. The 10 um taps are kept, since wider ones would add capacitance on the feedback node. The end resistors went to 3.0 um, so every piece is one generic res_high_po.
      - divider_ratio row (``signoff/ldo_divider.toml``, limit 0.4%).
+
+Review of the drawn core
+------------------------
+
+The drawn core was read again as at a design review, with runs of the landed benches at points outside the locked corners, and the changed plan (the resistances that capacitance-only extraction hides, the fifth corner) was read by a reviewer with only the specification and the plan. Figures come from the extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The pass gate's pin sat at the end of a 1 um met2 bus, about 18 Ohm into 55 to 66 pF (a pole near 160 MHz beside the inner loop's crossover), which capacitance-only extraction drops and the stability bench never saw.
+     - costs gain margin and supply rejection
+     - The gate pin is at the diode column and feeds a 5 um met3 bus, with each column's gate line on met2 and met3 in parallel. The pass leaf's script prints the effective resistance and the Elmore delay to the far fingers from its geometry (0.553 Ohm and 0.050 ns typical, 0.921 Ohm and 0.082 ns at 125 C with high resistors, against 0.2 ns). The regulator's level file carries it as a kit met5 resistor in series with the gate tie, so the stability, enable, startup and whole-circuit benches all see it.
+     - the printed resistance and its tests on known geometries (``tests/test_straps.py``); the phase_margin row and the printed gain margin and rejection at every corner and crossing.
+   * - The pass margin row read v(supply) - v(rail) outside 0.1 Ohm straps and without the 0.2 Ohm package resistor, so 5.7 mV of drop was never subtracted.
+     - costs a project row's margin
+     - The bench holds the rail at the vreg pin, puts the package resistor and the printed hot straps in series, and takes the margin at the leaf's own terminals. The whole-circuit, stability, enable and startup benches read the pass device's copy at the device's terminals inside the level file's straps.
+     - pass_margin row (``signoff/ldo_pass.toml``, 147.2 mV at ss_hot against 146 mV).
+   * - The leaves were joined by ideal wires, so the array's strap spread assumed three equal feeds of no resistance, and the feeds' drops were in no bench.
+     - breaks the array's strap-matching claim
+     - The level files carry a kit metal resistor for each feed as the assembly will route it (vdd to the pass device, vreg to the array, the decap and the divider's top, vss back from the array with its pre-drivers, the decap, amplifier, divider and bias). The divider's top is sensed where vreg enters the array, so the feed's drop lies inside the loop; the vreg feed is 0.036 Ohm typical and 0.056 Ohm at 125 C with high resistors, under 0.07 Ohm. The array's script prints its spread behind three equal 60 um feed branches: 0.038 Ohm on vreg and 0.045 Ohm on vss against 0.3 Ohm.
+     - the array's printed spread and its tests of the rail network (``tests/test_straps.py``); the levels rows on the level with the feed resistors.
+   * - At -40 C and 1.98 V the bias's start-up sense node sat at about 0.6 V and the start-up device pulled pg on every ripple peak, so the output ripple reached 4.88 mV pp at ss with high passives (3 mV limit) with a third harmonic twice its fundamental, where no locked corner looked.
+     - misses a limit of the specification
+     - The start-up branch compares currents about 20 times apart (a 0.42 by 8 um pull-up against two 4 by 0.5 um fingers on ng), so su stays within a few mV of vss once the reference runs (``doc/failures/bias_startup_ripple.rst``). The fifth locked corner ss_cold_high_supply runs every row, and the ripple bench prints the 10 MHz fundamental and the second and third harmonics beside the peak-to-peak.
+     - the ripple and levels rows with mismatch at ss_cold_high_supply; the bias's start-up margin row at -40 C and 1.98 V over process and passives; the ripple bench's harmonics and their tests with a pure sine and a known third harmonic (``tests/test_measures.py``); the nominal ripple runs over the ranges (``make ripple-search``).
+   * - The start-up margin is least at fast process, high supply and cold with high resistors, which the fifth corner (ss) does not hold.
+     - misses a limit at an allowed point
+     - The bias's configuration runs its rows at -40 C and 1.98 V with tt and with ss, ff, sf and fs at both passive corners, and at the two ends of its current over the ranges. The bias bench prints the sense node's peak under 50 mV pp of ripple against the start-up device's threshold, and start-up from zero current is shown again at every corner.
+     - bias_startup_margin, bias_ng_ripple and bias_startup rows (``signoff/bias.toml``); the startup row at every locked corner.
