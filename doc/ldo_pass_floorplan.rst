@@ -26,7 +26,9 @@ Both devices are built from one finger cell, placed 55 times in one array of 11 
 
 The diode is the centre column (column 5) of the array, every cell of it. Its centroid is then the array's centroid in both directions, so a linear gradient of threshold or mobility across the array moves the diode and the pass device alike, and the 1:10 ratio holds. The diode's share of fingers at the array's top and bottom edges (2 rows of 10) is the pass device's share (20 of 100). All cells lie in one n-well (body vdd), and every cell carries the same current at the same gate voltage, so the source buses drop alike.
 
-Each row's gates join in a poly bar 0.4 um tall beside its drain bus. The bar is contacted below every source and drain (21 contacts a row) under an li1 and met1 strap, which ends in a gate contact at the cell's left edge. There the gate line runs the height of the column as 0.6 um of met2 and 0.6 um of met3, joined by two columns of via2 along its length. Sources rise on met1 to the source bus, and drains are doubled on met2 along the finger and reach their drain bus on it, because the gate strap blocks met1 there. The drain buses' met3 stops 0.7 um short of each cell edge so that it does not face the gate line's met3.
+Each row's gates join in a poly bar 0.4 um tall on the source side, between the diffusion and the source bus. The bar is contacted beside every source and drain (21 contacts a row) under an li1 and met1 strap, which ends in a gate contact at the cell's left edge. There the gate line runs the height of the column as 0.6 um of met2 and 0.6 um of met3, joined by two columns of via2 along its length. A met2 plate joined to the source bus covers both bars. Sources rise on met1 along the finger and reach the plate through three vias at their bar end, so they cross the bar on met2. Drains run on 0.23 um met1 straight from their contacts to the drain bus at the cell's edge.
+
+No drain metal crosses the gate's metal in this arrangement. The nearest drain metal, the ends of the drain strips, stops 0.4 um short of the bar's strap, and the strap sees vdd on both sides and above it, which the gate follows. The drain buses are 1.35 um tall (2.7 um where two cells abut). Their met1 and met2 stop 0.65 um short of the gate line at the cell's left edge, and their met3 1.1 um short, so that it does not face the line's met3. ``tests/test_ldo_pass_cell.py`` checks on the drawn cell that only source metal crosses the bars and that drain metal keeps 0.4 um from the gate's metal.
 
 Gate wiring
 -----------
@@ -133,38 +135,44 @@ Below the array lies one row of small devices at L 0.15 um, each a single finger
 Extraction
 ----------
 
-Magic extracts 2207 MOS fingers. ``layout/merge_fingers.py`` merges them into nine devices and, with ``--name gate=xpass``, names the merged pass device ``xpass``, so the benches' probe of its vdsat (``xldo.xpass.xpass``) reads the extracted device as it read the schematic's. The largest extracted capacitances, from ``build/extracted/ldo_pass_merged.spice`` after ``make build``, against the earlier drawing:
+Magic extracts 2207 MOS fingers. ``layout/merge_fingers.py`` merges them into nine devices and, with ``--name gate=xpass``, names the merged pass device ``xpass``, so the benches' probe of its vdsat (``xldo.xpass.xpass``) reads the extracted device as it read the schematic's. The largest extracted capacitances, from ``build/extracted/ldo_pass_merged.spice`` after ``make build``, against the two earlier drawings (the first with plates over both kinds of lane, the second with the bars beside the drain buses):
 
 .. list-table::
    :header-rows: 1
 
    * - Nets
-     - Earlier drawing
+     - Plates over both lanes
+     - Bars beside the drains
      - This drawing
    * - vdd to vreg
      - 3.334 pF
      - 2.600 pF
+     - 2.426 pF
    * - gate to vreg
      - 1.265 pF
      - 1.281 pF
+     - 0.842 pF
    * - gate_drv to vreg
      - 0.050 pF
      - 0.007 pF
+     - 0.006 pF
    * - gate to vdd
      - 1.298 pF
      - 1.525 pF
+     - 1.884 pF
    * - gate_drv to vdd
      - 0.423 pF
      - 0.398 pF
+     - 0.416 pF
 
-Moving the plates off the other net's lanes and opening the gap between the lanes took 0.73 pF from vdd to vreg. The gate to vreg coupling stayed, because most of it lies in the finger cell itself. The gate line's met3 added about 25 fF of it, and the met4 tie of ``gate_drv`` under the old vreg plate is gone. The gate's extra coupling to vdd comes from the bus under the vdd header and the doubled lines under the vdd lanes.
+Moving the plates off the other net's lanes took 0.73 pF from vdd to vreg and left gate to vreg where it was, because most of it lies in the finger cell. Moving the bars to the source side then took 0.44 pF of gate to vreg away, and 0.17 pF of vdd to vreg with the drains' met2. The gate's coupling to vdd rose by 0.36 pF in the finger cell, where the bars now face the source plate and the source bus.
 
-Runs of the stability bench at tt on the extracted core, with one coupling at a time moved onto vdd and vss in a copy of this netlist (outside the project's configurations), show where the leaf's share of lost rejection at 10 MHz sits. Over the nine loads and codes, removing gate to vreg gave back 1.6 to 2.5 dB and removing vdd to vreg 0.3 to 0.4 dB. Removing every coupling gave back 2.1 to 3.5 dB, the same as the schematic's 29.6 to 30.2 dB against 26.6 to 27.9 dB with this drawing. The changes of this drawing gained 0.1 dB at tt against the earlier one (26.5 to 27.8 dB). The gate to vreg coupling is the one to reduce next (see the failure note "Supply rejection lost to the pass gate's coupling to vreg").
+Most of the 0.84 pF that remains lies between the gate fingers and the drain contacts beside them, which the finger's width and count fix. The stability bench on the extracted core gains 0.5 to 0.8 dB of rejection at 10 MHz at tt and 0.3 to 0.7 dB at ss_cold against the drawing with the bars beside the drains, for 0.1 degree of phase margin. The failure note "Supply rejection lost to the pass gate's coupling to vreg" gives the runs.
 
 Row
 ---
 
-``benches/ldo_pass.sp`` holds vreg at 1.30 V, the highest trimmed rail, at the vreg pin, and vdd 25 mV below the corner's supply, at the trough of the supply ripple, through the package's 0.2 ohm. The printed strap resistances sit between each pin and the leaf, because capacitance-only extraction leaves them out. A dc sweep of the joined gate and gate_drv finds the gate voltage at which the pass device carries 14 mA, and the operating point there gives the pass margin at the device's own terminals, the leaf's vdd less its vreg less |vdsat| of the pass device. The limit is 146 mV, the margin that the regulator's design states for the worst case. ``signoff run signoff/ldo_pass.toml -j 2`` passes DRC (KLayout and Magic), LVS and extraction, and the row on the extracted, merged netlist:
+``benches/ldo_pass.sp`` holds vreg at 1.30 V, the highest trimmed rail, at the vreg pin, and vdd 25 mV below the corner's supply, at the trough of the supply ripple, through the package's 0.2 ohm. The printed strap resistances sit between each pin and the leaf, because capacitance-only extraction leaves them out. A dc sweep of the joined gate and gate_drv finds the gate voltage at which the pass device carries 14 mA, and the operating point there gives the pass margin at the device's own terminals, the leaf's vdd less its vreg less |vdsat| of the pass device. The limit is 146 mV, the margin that the regulator's design states for the worst case. ``signoff run signoff/ldo_pass.toml -j 2`` passes DRC (KLayout and Magic), LVS and extraction, and the row on the extracted, merged netlist of this drawing, with the same figures as on the drawing before it:
 
 .. list-table::
    :header-rows: 1

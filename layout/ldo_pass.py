@@ -20,20 +20,23 @@ CELL_H = 22.8
 DIFF_X = 1.5
 DIFF_END = DIFF_X + FINGERS * PITCH + SD
 BUS_X = (1.3, 17.9)
+DRAIN_BUS_X = (1.55, 17.9)
 DRAIN_MET3 = (2.0, 17.2)
 GATE_LINE = (0.3, 0.9)
 GATE_MET2 = (0.3, 0.9)
 GATE_MET3 = (0.3, 0.9)
 VDD_LANE = (0.0, 8.3)
 DRAIN_LANE = (9.9, 17.0)
-LOW_DRAIN = (0.0, 1.5)
-LOW_BAR = (1.8, 2.2)
-LOW_DIFF = 2.5
+LOW_DRAIN = (0.0, 1.35)
+LOW_DIFF = 1.8
+LOW_BAR = (10.1, 10.5)
 SOURCE_BUS = (10.65, 12.15)
 TAP_Y = (11.15, 11.65)
-HIGH_DIFF = 12.3
-HIGH_BAR = (20.6, 21.0)
-HIGH_DRAIN = (21.3, 22.8)
+HIGH_BAR = (12.3, 12.7)
+HIGH_DIFF = 13.0
+HIGH_DRAIN = (21.45, 22.8)
+SOURCE_PLATE = (LOW_DIFF + FINGER_W, HIGH_DIFF)
+SOURCE_VIAS = 1.0
 
 # array: every cell of the centre column is the mirror diode
 COLUMNS = 11
@@ -98,9 +101,9 @@ def finger_rows(canvas):
         rect("diff", DIFF_X, diff_y, DIFF_END, top)
         rect("psdm", DIFF_X - 0.125, diff_y - 0.125, DIFF_END + 0.125, top + 0.125)
         if toward_source > 0:
-            poly_y = (bar[0], top + 0.13)
-        else:
             poly_y = (diff_y - 0.13, bar[1])
+        else:
+            poly_y = (bar[0], top + 0.13)
         for i in range(FINGERS):
             x = DIFF_X + SD + i * PITCH
             rect("poly", x, poly_y[0], x + GATE, poly_y[1])
@@ -109,7 +112,7 @@ def finger_rows(canvas):
         rect("via", sum(GATE_LINE) / 2 - 0.075, sum(bar) / 2 - 0.075, sum(GATE_LINE) / 2 + 0.075, sum(bar) / 2 + 0.075)
 
         # A bar contacted at one end only would put about 3 kOhm of poly in series with the
-        # gate, so it is contacted below every source and drain and strapped on li1 and met1.
+        # gate, so it is contacted beside every source and drain and strapped on li1 and met1.
         bar_y = sum(bar) / 2
         rect("li1", DIFF_X, bar_y - 0.17, DIFF_END, bar_y + 0.17)
         rect("met1", GATE_LINE[0] + 0.1, bar_y - 0.17, DIFF_END, bar_y + 0.17)
@@ -119,41 +122,45 @@ def finger_rows(canvas):
             rect("licon", xc - 0.085, bar_y - 0.085, xc + 0.085, bar_y + 0.085)
             rect("mcon", xc - 0.085, bar_y - 0.085, xc + 0.085, bar_y + 0.085)
 
-        # sources rise on met1 to the source bus; drains are doubled on met2 and reach their bus on it
+        # The bar lies on the source side, under the source plate's met2. Sources cross it on met2,
+        # and drains run on met1 straight to their bus, so no drain metal passes any gate metal.
         for k in range(FINGERS + 1):
             xc = DIFF_X + k * PITCH + SD / 2
             low, high = canvas.cut_column("licon", xc, diff_y + 0.06, top - 0.06, 0.17)
             rect("li1", xc - 0.085, low - 0.08, xc + 0.085, high + 0.08)
             low, high = canvas.cut_column("mcon", xc, low - 0.08, high + 0.08, 0.17)
-            if k % 2 == 0:
+            if k % 2 == 1:
                 if toward_source > 0:
-                    rect("met1", xc - 0.115, low - 0.06, xc + 0.115, SOURCE_BUS[0] + 0.01)
+                    rect("met1", xc - 0.115, drain[1] - 0.01, xc + 0.115, high + 0.06)
                 else:
-                    rect("met1", xc - 0.115, SOURCE_BUS[1] - 0.01, xc + 0.115, high + 0.06)
+                    rect("met1", xc - 0.115, low - 0.06, xc + 0.115, drain[0] + 0.01)
                 continue
             rect("met1", xc - 0.145, low - 0.06, xc + 0.145, high + 0.06)
-            via_low, via_high = canvas.cut_column("via", xc, low + 0.03, high - 0.03, 0.15)
             if toward_source > 0:
-                rect("met2", xc - 0.145, drain[1] - 0.01, xc + 0.145, via_high + 0.085)
+                via_low, _ = canvas.cut_column("via", xc, high - SOURCE_VIAS, high - 0.03, 0.15)
+                rect("met2", xc - 0.145, via_low - 0.085, xc + 0.145, SOURCE_PLATE[0] + 0.01)
             else:
-                rect("met2", xc - 0.145, via_low - 0.085, xc + 0.145, drain[0] + 0.01)
+                _, via_high = canvas.cut_column("via", xc, low + 0.03, low + SOURCE_VIAS, 0.15)
+                rect("met2", xc - 0.145, SOURCE_PLATE[1] - 0.01, xc + 0.145, via_high + 0.085)
 
-    # body tap under the source bus
+    # body tap under the source bus, and the source plate over both bars
     canvas.tap_strip("n", DIFF_X, DIFF_END, *TAP_Y)
+    rect("met2", BUS_X[0], SOURCE_PLATE[0], BUS_X[1], SOURCE_PLATE[1])
 
     # buses on met1 to met3, and the lanes above them on met4
-    # The drain buses' met3 stops short of the gate lines at the cell's edges, which it would face on met3.
+    # The drain buses stop short of the gate line at the cell's left edge, and their met3 further,
+    # because it would face the line's met3.
     counts = {}
-    for name, (y1, y2), lane, upper in (("source", SOURCE_BUS, VDD_LANE, BUS_X),
-                                        ("low drain", LOW_DRAIN, DRAIN_LANE, DRAIN_MET3),
-                                        ("high drain", HIGH_DRAIN, DRAIN_LANE, DRAIN_MET3)):
-        rect("met1", BUS_X[0], y1, BUS_X[1], y2)
-        rect("met2", BUS_X[0], y1, BUS_X[1], y2)
+    for name, (y1, y2), lane, lower, upper in (("source", SOURCE_BUS, VDD_LANE, BUS_X, BUS_X),
+                                               ("low drain", LOW_DRAIN, DRAIN_LANE, DRAIN_BUS_X, DRAIN_MET3),
+                                               ("high drain", HIGH_DRAIN, DRAIN_LANE, DRAIN_BUS_X, DRAIN_MET3)):
+        rect("met1", lower[0], y1, lower[1], y2)
+        rect("met2", lower[0], y1, lower[1], y2)
         rect("met3", upper[0], y1, upper[1], y2)
         # Drain buses abut the next cell's, so their cuts keep 0.1 um from the edge
         # and no two arrays come closer than the cut spacing.
         counts[name] = {
-            "via": cuts("via", BUS_X[0], y1, BUS_X[1], y2, 0.1),
+            "via": cuts("via", lower[0], y1, lower[1], y2, 0.1),
             "via2": cuts("via2", upper[0], y1, upper[1], y2, 0.1),
             "via3": cuts("via3", max(upper[0], lane[0]), y1, min(upper[1], lane[1]), y2, 0.1),
         }

@@ -31,4 +31,4 @@ Runs of the stability bench on the extracted core (``signoff sim``, all nine loa
      - 9.62 dB
      - 25.18 to 26.24 dB
 
-The margins are the worst over the loads and codes, each at 14 mA and code 0. The same bench at tt on the new drawing without the resistor gave 60.68 degrees, so the resistor costs 0.1 degree and 0.04 dB of gain margin. The stability, enable and whole-circuit benches do not carry the gate resistor yet.
+The margins are the worst over the loads and codes, each at 14 mA and code 0. The same bench at tt on the new drawing without the resistor gave 60.68 degrees, so the resistor costs 0.1 degree and 0.04 dB of gain margin. The regulator's level file now carries the resistor as a met5 resistor (``rgate_tie``), so every bench that includes it sees the gate wiring.
