@@ -23,10 +23,15 @@ RES_PITCH = 1.0
 VSS_RAIL = (4.6, 4.6 + RAIL_W)
 NS_TRACK = (6.0, 6.4)
 N_Y = 7.0                                   # bottom of every nmos diffusion
-N_W = 4.0
+N_W = 8.0
+N_L = 4.0
 LEVELS = [N_Y + N_W + 0.45 + 0.85 * k for k in range(7)]   # track centres, n gate pads first
-P_W = 10.0
-P_Y = LEVELS[6] + 0.45                      # bottom of every pmos diffusion
+P_W = 20.0
+P_L = 4.0
+# The 20 um pmos fingers reach past the latch-up distance (15 um) from the rail's tap, so a second
+# n-tap runs under the row, between the gate pads and the pg track.
+N_TAP = (LEVELS[6] + 0.6, LEVELS[6] + 0.9)
+P_Y = N_TAP[1] + 0.85                       # bottom of every pmos diffusion
 VDD_RAIL = (P_Y + P_W + 0.7, P_Y + P_W + 0.7 + RAIL_W)
 HEIGHT = VDD_RAIL[1]
 # ng on the pmos side keeps a free track from pg and stays off the n-well, whose vdd would couple into
@@ -37,15 +42,15 @@ L_EN = L_STUB
 # matched rows
 N_ORDER = ["dummy", "xmn_k1", "xmn_k2", "xout1", "xmn_d", "xout2", "xmn_k3", "xmn_k4", "dummy"]
 P_ORDER = ["dummy", "a", "b", "b", "a", "a", "b", "b", "a", "dummy"]
-N_PITCH = 3.5
-P_PITCH = 2.5
-N_X = 2.0
+N_PITCH = 5.5
+P_PITCH = 5.5
+N_X = 4.0
 P_X = N_X + (len(N_ORDER) * N_PITCH - len(P_ORDER) * P_PITCH) / 2
-MAIN_END = N_X + len(N_ORDER) * N_PITCH
+MAIN_END = max(N_X + len(N_ORDER) * N_PITCH, P_X + len(P_ORDER) * P_PITCH)
 
 # source resistor, body drawn 0.16 um short of the schematic's l
 RES_W = 0.69
-RES_BODY = 16.84
+RES_BODY = 16.94
 RES_HEAD = 2.16
 RES_X = N_X + 4 * N_PITCH + SD / 2 - 1.6   # the ns head under the diode, the centre of the k sources
 
@@ -163,9 +168,9 @@ def main():
         rect("met2", x1, y - TRACK / 2, x2, y + TRACK / 2)
 
     # matched nmos row, one cell in an array
-    n_cell = unit(layout, "bias_n_unit", "n", N_W, 2.0)
+    n_cell = unit(layout, "bias_n_unit", "n", N_W, N_L)
     top.insert(db.DCellInstArray(n_cell.cell_index(), db.DTrans(N_X, N_Y), db.DVector(N_PITCH, 0), db.DVector(0, 0), len(N_ORDER), 1))
-    n_right = 2 * SD + 2.0
+    n_right = 2 * SD + N_L
     ns_x = []
     for k, name in enumerate(N_ORDER):
         x = N_X + k * N_PITCH
@@ -197,18 +202,21 @@ def main():
         stubs["ibias1" if name == "xout1" else "ibias2"] = (x + toward * 1.0, L_STUB)
 
     # matched pmos row, the nmos unit's drawing mirrored, sources up to vdd
-    p_cell = unit(layout, "bias_p_unit", "p", P_W, 1.0)
+    p_cell = unit(layout, "bias_p_unit", "p", P_W, P_L)
     p_origin = P_Y + P_W
     top.insert(db.DCellInstArray(p_cell.cell_index(), db.DTrans(db.DTrans.M0, P_X, p_origin), db.DVector(P_PITCH, 0), db.DVector(0, 0), len(P_ORDER), 1))
-    p_right = 2 * SD + 1.0
+    p_right = 2 * SD + P_L
+    tap_feeds = []
     for k, name in enumerate(P_ORDER):
         x = P_X + k * P_PITCH
         source, drain, pad = x + SD / 2, x + p_right - SD / 2, x + PAD_X
         rect("met1", source - 0.115, p_origin, source + 0.115, VDD_RAIL[0] + 0.1)
         if name == "dummy":
-            rect("met1", pad - 0.13, P_Y - 1.05, pad + 0.13, VDD_RAIL[0] + 0.1)
-            rect("met1", pad - 0.13, P_Y - 1.05, drain + 0.115, P_Y - 0.75)
+            rect("met1", pad - 0.13, N_TAP[0] - 0.1, pad + 0.13, VDD_RAIL[0] + 0.1)
+            rect("met1", pad - 0.13, N_TAP[0] - 0.1, drain + 0.115, N_TAP[1] + 0.1)
+            tap_feeds.append(pad)
             continue
+        rect("met1", pad - 0.13, L_PG_P - 0.16, pad + 0.13, P_Y - 0.29)
         via(pad, L_PG_P)
         level = L_PG_P if name == "a" else L_NG_P
         rect("met1", drain - 0.115, level - 0.16, drain + 0.115, P_Y)
@@ -293,7 +301,19 @@ def main():
     canvas.tap_strip("p", 0.3, width_total - 0.3, VSS_RAIL[0] + 0.45, VSS_RAIL[0] + 0.75)
     rect("met1", 0, VDD_RAIL[0], width_total, VDD_RAIL[1])
     canvas.tap_strip("n", 0.3, width_total - 0.3, VDD_RAIL[0] + 0.45, VDD_RAIL[0] + 0.75)
-    rect("nwell", 0, P_Y - 0.85, width_total, HEIGHT + 0.2)
+    rect("nwell", 0, N_TAP[0] - 0.3, width_total, HEIGHT + 0.2)
+
+    # n-tap under the pmos row, fed from vdd at both dummies and at the right edge. It is strapped on
+    # li1 only, because every pmos drain and gate crosses it on met1.
+    rect("tap", 0.3, N_TAP[0], width_total - 0.3, N_TAP[1])
+    rect("nsdm", 0.175, N_TAP[0] - 0.125, width_total - 0.175, N_TAP[1] + 0.125)
+    tap_y = sum(N_TAP) / 2
+    low, high = canvas.cut_row("licon", tap_y, 0.42, width_total - 0.42, 0.17, 0.17)
+    rect("li1", low - 0.08, tap_y - 0.165, high + 0.08, tap_y + 0.165)
+    edge = width_total - 0.6
+    rect("met1", edge - 0.13, N_TAP[0] - 0.1, edge + 0.13, VDD_RAIL[0] + 0.1)
+    for x_feed in tap_feeds + [edge]:
+        rect("mcon", x_feed - 0.085, tap_y - 0.085, x_feed + 0.085, tap_y + 0.085)
 
     # ports, in the schematic's order
     labels = {"vdd": ("met1.pin", 1.0, sum(VDD_RAIL) / 2), "vss": ("met1.pin", 1.0, sum(VSS_RAIL) / 2),

@@ -47,9 +47,9 @@ def test_bias_resistor_node_strap(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = [text for text in result.stdout.splitlines() if text.startswith("ns from")]
     assert len(lines) == 2
-    # 10.5 um of 0.4 um met2 at 0.1 ohm/sq and one 5 ohm via at each end, the same on both sides
+    # 16.5 um of 0.4 um met2 at 0.1 ohm/sq and one 5 ohm via at each end, the same on both sides
     for line in lines:
-        assert float(line.split()[-2]) == pytest.approx(2 * 5.0 + 0.1 * 10.5 / 0.4, abs=0.002)
+        assert float(line.split()[-2]) == pytest.approx(2 * 5.0 + 0.1 * 16.5 / 0.4, abs=0.002)
 
 
 @needs_klayout
