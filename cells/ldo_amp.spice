@@ -9,7 +9,7 @@ xen_buf_p en_on en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 
 * bias mirrors
 xbias1_d ibias1 ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 30 uA tail, 3:1, so the pair's gm and slew keep up with the 9.1 pF Cc
+* 30 uA tail, 3:1, so the pair's gm and slew keep up with the 10.4 pF Cc
 * still about 0.3 V of vsd at ss cold
 xtail tail ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
 xbias2_d ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
@@ -48,14 +48,15 @@ xcasc_o o1 vcas no vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=
 
 * compensation
 * Cc returns to md, never to o1, because the path from o1 to vreg is non-inverting.
-* 9.1 pF, outer crossover 1.1 to 2.4 MHz at 4 mA
+* 10.4 pF, outer crossover 0.9 to 2.0 MHz at 4 mA, about half the inner loop's crossover,
+* which is lowest at light load
 * top plate on md, so that the bottom plate's capacitance to the substrate lands on vreg
-xcc md vreg sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
-* 2.75k and 16.7 pF from o1 to vss, zero near 3.5 MHz
-* The 2.75k sets the gain of the inner loop through Cc, which crosses over at 12 to 16 MHz
+xcc md vreg sky130_fd_pr__cap_mim_m3_1 w=72 l=72
+* 3.1k and 16.7 pF from o1 to vss, zero near 3 MHz
+* The 3.1k sets the gain of the inner loop through Cc, which crosses over at 8 to 19 MHz
 * at 14 mA. The resistor sits on the o1 side, so that the start-up current into c1z leaves no
 * step on o1 when it stops.
-xc1_r o1 c1z vss sky130_fd_pr__res_high_po w=0.69 l=4.62
+xc1_r o1 c1z vss sky130_fd_pr__res_high_po w=0.69 l=5.5
 xc1 c1z vss sky130_fd_pr__cap_mim_m3_1 w=91.3 l=91.3
 
 * start-up aid
@@ -65,9 +66,10 @@ xc1 c1z vss sky130_fd_pr__cap_mim_m3_1 w=91.3 l=91.3
 * fallen, and the rail then rises at the slew that Cc sets without falling back.
 xlow_p low_rail vreg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlow_n low_rail vreg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drive_off falls when a 1/100 copy of xdrive sinks its 0.5 uA, at about 50 uA in xdrive
+* drive_off falls when a 1/160 copy of xdrive sinks its 0.5 uA, at about 80 uA in xdrive
+* Released at 50 uA, the rail took 0.1 us longer to settle at ss cold.
 xdsense_p drive_off ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdsense_n drive_off o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdsense_n drive_off o1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * rail_ok is low only while low_rail and drive_off are both high
 xok_p rail_ok low_rail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xok_p2 rail_ok drive_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -82,8 +84,10 @@ xkick_md kick_md ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as
 xkick_md_sw md rail_ok kick_md vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * second stage
-* wide, so o1 moves little from 4 to 14 mA
-xdrive gate_drv o1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* 80 um, so that it runs in strong inversion at heavy load, where its gm grows with about the
+* square root of the current. At 200 um the inner loop through Cc had 49 degrees and 8.8 dB
+* at 14 mA, -40 C and 1.98 V.
+xdrive gate_drv o1 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * power-down
 xoff_b1 ibias1 en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,7 +1,7 @@
 Floorplan of the error amplifier
 ================================
 
-The error amplifier (``ldo_amp``) holds the regulator's two-stage amplifier, its compensation, the start-up aid and the power-down switches. It is drawn by ``layout/ldo_amp.py``, a klayout.db script that writes the kit's layers into ``build/layout/ldo_amp.gds`` and prints the strap resistances of the second stage (``make layout``). The cell is 230.7 x 170.7 um, 39,386 um2 as signoff reports it, and most of that is the two MIM capacitors.
+The error amplifier (``ldo_amp``) holds the regulator's two-stage amplifier, its compensation, the start-up aid and the power-down switches. It is drawn by ``layout/ldo_amp.py``, a klayout.db script that writes the kit's layers into ``build/layout/ldo_amp.gds`` and prints the strap resistances of the second stage (``make layout``). The cell is 231.8 x 175.3 um, 40,640 um2 as signoff reports it, and most of that is the two MIM capacitors.
 
 Placement
 ---------
@@ -11,7 +11,7 @@ The transistors lie in three rows, one above the other, with a column of vertica
 ::
 
    +------------------------------+--------+----------------+
-   | pfet row (n-well on vdd)     |        |  Cc 67.4 um    |
+   | pfet row (n-well on vdd)     |        |  Cc 72 um      |
    +------------------------------+ trunks +----------------+
    | input pair (n-well on tail)  |  met3  |  C1 91.3 um    |
    +------------------------------+        |                |
@@ -23,6 +23,13 @@ Each row is a sequence of diffusion islands. An island is one or more fingers th
 Every row is closed in a tap ring: tap columns between the islands, over the row's whole height, and tap strips along the row 0.4 um above and 1.0 um below the diffusion, joined on li1. No diffusion lies more than about 11 um from a tap, inside the 15 um that Magic's LU.2 and LU.3 rules allow.
 
 The tracks of every channel and the trunks follow one order. The drive's nets (``gate_drv``, vss) come first, so their straps are short. The nets that follow vdd (vdd, ``ibias1``, ``ibias2``, ``en_on``, ``rail_ok``, ``vcas``, the start-up nets) come next, then the nets that nfets hold low, and the quiet inputs and first-stage nodes (``tail``, ``nd``, ``no``, ``o1``, ``vref``, ``fb_amp``, ``c1z``, ``md``) last. So ``fb_amp`` and ``o1`` never run beside a net that carries supply ripple. Trunks span only their own connections.
+
+Shielding
+---------
+
+A vss track (0.5 um of met2) is placed between the nets that follow vdd and the first-stage nodes in every channel that holds both: below ``o1`` and ``md`` in the nfet row's gate channel, below ``nd`` in the nfet row's strip channel and below ``tail`` in the pfet row's strip channel. The pfet row's gate channel, which carries the pfet gate lines on ``ibias1`` and ``ibias2``, gets one more on its far edge, where it faces the pair's drains (``tail``, ``nd``, ``no``) across the row gap. Each shield runs the whole length of the first-stage tracks beside it, out to their trunks. Among the trunks a 0.6 um met3 vss column stands between ``drive_off`` and ``tail`` over the height of the first-stage trunks. Every shield track is tied by via2 to the vss trunk and to that column. The tests in ``tests/test_ldo_amp_straps.py`` check that no first-stage track lies within 10 um of a track that follows vdd without a vss track between them, over the whole length where the two run side by side. The drawing without shields fails that check on 40 pairs of nets.
+
+The extraction shows what is left. Between the first-stage nodes and the nets that follow vdd it finds 53 fF in all, against 58.6 fF before the shields and the smaller second stage, and 4.4 fF of the difference is the narrower drive's. The largest terms that remain are pairs of nets that share a device: 6.6 fF from ``ibias2`` to ``o1`` and as much to ``md`` (the tops), 5.3 fF from vdd and 3.4 fF from ``ibias1`` to ``tail`` (the tail device), 2.9 fF from ``gate_drv`` to ``o1`` (the drive) and about 2 fF from ``vcas`` to each node (the cascodes). Since the shields left them as they were, we take them to lie along the devices' own gates and strips, where no shield can go. This was inferred from the extracted values, not traced in the drawing. The stability bench gave the same supply rejection with and without the shields, within 0.03 dB of the worst point at every locked corner and crossing (see below).
 
 Matching
 --------
@@ -48,9 +55,9 @@ Netgen keeps shorted dummies, so the schematic lists the six dummy fingers as ti
 Compensation
 ------------
 
-Cc (67.4 um square) and C1 (91.3 um square) are stacked to the right of the trunks, beside the amplifier. Cc's top plate is on ``md`` and its bottom plate on ``vreg``, so the bottom plate's 0.1 pF to the substrate lands on the rail, which the decap holds, and not on ``md``. The schematic names Cc's terminals in that order. C1's top plate is ``c1z`` and its bottom plate vss. Each top plate is contacted by a strip of via3 along its left edge, under a 5 um met4 strip that runs to its trunk, and each bottom plate by via3 on a 3 um tab below the capm into a met4 strap. Met4 covers only the via strip, because Magic counts met4 over the bottom plate as coupling between the plates, as if the top plate between them were absent: a whole met4 cover added 4.4% to Cc in the extraction.
+Cc (72 um square, 10.4 pF) and C1 (91.3 um square, 16.7 pF) are stacked to the right of the trunks, beside the amplifier. Cc's top plate is on ``md`` and its bottom plate on ``vreg``, so the bottom plate's 0.1 pF to the substrate lands on the rail, which the decap holds, and not on ``md``. The schematic names Cc's terminals in that order. C1's top plate is ``c1z`` and its bottom plate vss. Each top plate is contacted by a strip of via3 along its left edge, under a 5 um met4 strip that runs to its trunk, and each bottom plate by via3 on a 3 um tab below the capm into a met4 strap. Met4 covers only the via strip, because Magic counts met4 over the bottom plate as coupling between the plates, as if the top plate between them were absent: a whole met4 cover added 4.4% to Cc in the extraction.
 
-The 2.75 kOhm resistor is a res_high_po 0.69 um wide, lying along the nfet row next to the drive. Magic reports l = body + 0.16 um, so the body is drawn 4.46 um long for the schematic's l = 4.62 um. Magic names the fixed-width model ``sky130_fd_pr__res_high_po_0p69``, which LVS accepts against the schematic's ``sky130_fd_pr__res_high_po``. At the first length (l = 4.2 um, 2.5 kOhm) the extracted model gave 2.504 kOhm against 2.455 kOhm for the schematic's at tt and 27 C (a hand run of both models in ngspice), 2% more, so the zero sits about 2% lower than on the schematic.
+The 3.1 kOhm resistor is a res_high_po 0.69 um wide, lying along the nfet row next to the drive. Magic reports l = body + 0.16 um, so the body is drawn 5.34 um long for the schematic's l = 5.5 um. Magic names the fixed-width model ``sky130_fd_pr__res_high_po_0p69``, which LVS accepts against the schematic's ``sky130_fd_pr__res_high_po``. At tt and 27 C both models give 3.116 kOhm at l = 5.5 um (a hand run of both in ngspice).
 
 Straps
 ------
@@ -68,21 +75,21 @@ The second stage ``xdrive`` carries the pass mirror's diode current, up to about
      - met2 track
      - Strap
    * - vss
-     - 11
-     - 297
-     - 88
+     - 5
+     - 135
+     - 40
      - 35
-     - 14.9 x 2.8 um
-     - 0.84 ohm
+     - 18.3 x 2.8 um
+     - 1.10 ohm
    * - gate_drv
-     - 10
-     - 270
-     - 80
+     - 4
+     - 108
+     - 32
      - 35
-     - 12.4 x 2.8 um
-     - 0.74 ohm
+     - 15.8 x 2.8 um
+     - 1.03 ohm
 
-At 1.5 mA and 125 C, derated as for the output array, the 35 via2 carry 0.043 mA each against 0.136 mA, the vias at most 0.019 mA against 0.082 mA, and the mcons 0.006 mA against 0.10 mA. The source strap degenerates the drive by about gm x 0.84 ohm, 1.3% at 15 mS. Capacitance-only extraction leaves it out of the simulated netlist. The computation is tested in ``tests/test_ldo_amp_straps.py``. Every other net carries less than 0.2 mA and gets 0.5 um tracks and 0.6 um trunks.
+At 1.5 mA and 125 C, derated as for the output array, the 35 via2 carry 0.043 mA each against 0.136 mA, the vias at most 0.047 mA against 0.082 mA, and the mcons 0.014 mA against 0.10 mA. The drive is 80 um wide (eight fingers), so it ends farther from the trunks than the 200 um drive did, and its straps are longer. The source strap degenerates the drive by about gm x 1.1 ohm, about 1%. Capacitance-only extraction leaves it out of the simulated netlist. The computation is tested in ``tests/test_ldo_amp_straps.py``. Every other net carries less than 0.2 mA and gets 0.5 um tracks and 0.6 um trunks.
 
 Ports
 -----
@@ -92,12 +99,12 @@ Every port is labelled on a met3 pin of its trunk, in the top cell: ``gate_drv``
 Extraction
 ----------
 
-Magic extracts 105 MOS fingers, which ``layout/merge_fingers.py`` merges into 38 devices for the simulated netlist. The extraction gives the first stage's nodes 20 to 30 fF of wiring each to ground (the schematic's estimates were 5 fF) and a few fF of coupling between them and the bias lines.
+Magic extracts 93 MOS fingers, which ``layout/merge_fingers.py`` merges into 38 devices for the simulated netlist. The extraction gives the first stage's nodes their wiring to ground (``o1`` 31 fF, ``md`` 52 fF, ``nd`` and ``no`` 17 to 24 fF, ``tail`` 115 fF with its n-well) and the couplings listed under Shielding.
 
 Row
 ---
 
-The leaf's own row is the amplifier's input offset (``benches/ldo_amp.sp``). The bench closes the amplifier around copies of the schematic pass leaf and of the divider's resistor string tapped at code 16, with ideal 10 uA bias sinks and 12 mA of load, and reads v(fb) - v(vref). It fails the figure if the rail is not within 3% of 1.2 V. The bench guard of the whole regulator allows the rail 1.5% of vref times the ratio, 9 mV at the input. The divider spreads by 0.09% sigma at each end, about 0.2% of ratio at 3 sigma, and 0.5% (3 mV) is kept for it, so the amplifier may take 6 mV. The row runs 30 fixed mismatch seeds at tt, ss_cold, ss_hot and ff_hot and holds the mean plus and minus 3 sigma within 6 mV.
+The leaf's own row is the amplifier's input offset (``benches/ldo_amp.sp``). The bench closes the amplifier around copies of the schematic pass leaf and of the divider's resistor string tapped at code 16, with ideal 10 uA bias sinks and 12 mA of load, and reads v(fb) - v(vref). It fails the figure if the rail is not within 3% of 1.2 V. The bench guard of the whole regulator allows the rail 1.5% of vref times the ratio, 9 mV at the input. The divider spreads by 0.09% sigma at each end, about 0.2% of ratio at 3 sigma, and 0.5% (3 mV) is kept for it, so the amplifier may take 6 mV. The row runs 30 fixed mismatch seeds at tt, ss_cold, ss_hot, ff_hot and ss_cold_high_supply and holds the mean plus and minus 3 sigma within 6 mV.
 
 ``signoff run signoff/ldo_amp.toml`` on the extracted netlist:
 
@@ -108,41 +115,46 @@ The leaf's own row is the amplifier's input offset (``benches/ldo_amp.sp``). The
      - Mean - 3 sigma
      - Mean + 3 sigma
    * - tt, 1.8 V, 27 C
-     - -4.06 mV
-     - 3.77 mV
+     - -4.27 mV
+     - 3.97 mV
    * - ss, 1.62 V, -40 C, high passives
-     - -4.04 mV
-     - 3.72 mV
+     - -4.25 mV
+     - 3.95 mV
    * - ss, 1.62 V, 125 C, high passives
-     - -3.95 mV
-     - 3.60 mV
+     - -4.26 mV
+     - 3.78 mV
    * - ff, 1.98 V, 125 C, low passives
-     - -4.00 mV
-     - 3.71 mV
+     - -4.24 mV
+     - 3.90 mV
+   * - ss, 1.98 V, -40 C, high passives
+     - -4.18 mV
+     - 3.98 mV
 
-The sigma is 1.26 to 1.30 mV. Without mismatch (``signoff sim``, one run a corner) the offset is -0.068, -0.078, -0.095 and -0.067 mV at these corners on the extracted netlist, and the same to within 1 uV on the schematic.
+The sigma is 1.34 to 1.38 mV. Without mismatch (``signoff sim``, one run a corner) the offset is -0.18, -0.18, -0.27, -0.21 and -0.14 mV at these corners on the extracted netlist, and the same to within 1 uV on the schematic.
 
 Whole regulator
 ---------------
 
-The stability bench of the whole regulator at tt (``signoff sim ... stability --corner tt``, codes 0, 16 and 31, loads 4, 9 and 14 mA), once with the amplifier's schematic and once with its extracted netlist, the other leaves on their schematics:
+The regulator's stability bench runs with every leaf extracted, as ``signoff/shaper.toml`` and ``signoff/crossings.toml`` list them. With the present sizes its worst phase margin is 57.98 degrees (ff_hot_low_supply, 4 mA, code 0) and its worst gain margin 11.91 dB (ss_cold_high_supply, 14 mA, code 0), over every locked corner and crossing, load and code. The change of sizes that gave them, with the figures before and after at each corner, is described in "Inner loop short of margin at -40 C and 1.98 V".
+
+The shields were judged by the supply rejection at 10 MHz that the same bench prints, worst over load and code:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, worst over load and code
-     - Schematic
-     - Extracted
-   * - phase margin
-     - 60.98 degrees
-     - 59.96 degrees
-   * - gain margin
-     - 12.33 dB
-     - 12.01 dB
-   * - supply rejection at 10 MHz
-     - 30.05 dB
-     - 27.99 dB
+   * - Corner
+     - Landed amplifier
+     - Present sizes, no shields
+     - Present sizes, shields
+   * - tt
+     - 26.45 dB
+     - 28.59 dB
+     - 28.62 dB
+   * - ss_cold
+     - 25.10 dB
+     - 25.73 dB
+     - 25.72 dB
 
-The worst case is 14 mA at code 0 in both. The extracted amplifier costs 1.0 degree of margin and 2.1 dB of rejection at 10 MHz, from the wiring capacitance of its first-stage nodes. The ripple row was not run with the drawn amplifier.
+The first and last columns are ``signoff sim`` runs. The middle one is an ngspice run of the decks that signoff wrote, with the extraction of the drawing without shields, which passes LVS too. The rejection gained with the new sizes, not with the shields, because the coupling that costs it lies inside the devices (see Shielding). Removing every coupling between the first-stage nodes and the nets that follow vdd from the extracted netlist gave back 0.6 dB at tt and 0.8 dB at ss_cold, three quarters of it on ``o1``. The ripple row was not run with mismatch on the drawn amplifier.
 
 DRC in KLayout and Magic, LVS and extraction pass. Density and antenna rules were not run.

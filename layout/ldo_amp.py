@@ -20,7 +20,7 @@ RING_BELOW = (-1.5, -1.0)   # tap strips along each row, from the diffusion's bo
 RING_ABOVE = (0.4, 0.9)
 RES_W = 0.69
 RES_HEAD = 2.16
-RES_BODY = 4.46     # Magic reports l = body + 0.16
+RES_BODY = 5.34     # Magic reports l = body + 0.16
 
 TRACK_W, HEAVY_TRACK_W, TRACK_GAP = 0.5, 2.8, 0.3
 TRUNK_W, HEAVY_TRUNK_W, TRUNK_GAP = 0.6, 2.0, 0.5
@@ -36,6 +36,26 @@ PORTS = ["vdd", "vss", "en", "vref", "ibias1", "ibias2", "fb_amp", "gate_drv", "
 # rightmost trunks, so their met4 straps cross only quiet ones.
 ORDER = ["gate_drv", "vss", "vdd", "ibias1", "ibias2", "en_on", "rail_ok", "vcas", "kick", "kick_md", "en",
          "en_b", "low_rail", "ok_mid", "drive_off", "tail", "nd", "no", "o1", "vref", "fb_amp", "c1z", "md", "vreg"]
+
+# vss shields between the first-stage nodes and the nets that follow vdd: a track in every channel
+# that holds both, a track on the far side of the pfet row's gate channel, which faces the pair's
+# drains, and a trunk between the two groups. The nets that nfets hold low lie between the groups
+# too, but only through small devices.
+FIRST_STAGE = ("tail", "nd", "no", "o1", "vref", "fb_amp", "c1z", "md")
+FOLLOW_VDD = ("vdd", "ibias1", "ibias2", "gate_drv", "en_on", "rail_ok", "vcas", "kick", "kick_md", "en")
+SHIELD = "shield"
+
+
+def channel_order(nets, outer=False):
+    """Track order of one channel, nearest the row first, with its vss shield if it needs one."""
+    order = sorted(nets, key=ORDER.index)
+    if any(net in FOLLOW_VDD for net in order):
+        first = [k for k, net in enumerate(order) if net in FIRST_STAGE]
+        if first:
+            order.insert(first[0], SHIELD)
+        elif outer:
+            order.append(SHIELD)
+    return order
 
 
 def mos(w, l, gate, strips):
@@ -68,7 +88,7 @@ ROWS = [
         mos(10, 0.5, "vcas", ["nd", "md", "nd"]),
         mos(3, 4, "vcas", ["vcas", "vss"]),
         tap("vss"),
-        mos(2, 0.5, "o1", ["drive_off", "vss"]),
+        mos(0.5, 0.5, "o1", ["drive_off", "vss"]),
         mos(1, 0.15, "vreg", ["low_rail", "vss"]),
         mos(1, 0.15, "low_rail", ["rail_ok", "ok_mid"]),
         mos(1, 0.15, "drive_off", ["ok_mid", "vss"]),
@@ -79,7 +99,7 @@ ROWS = [
         tap("vss"),
         {"type": "res", "strips": ["o1", "c1z"]},
         tap("vss"),
-        mos(10, 0.5, "o1", ["vss", "gate_drv"] * 10 + ["vss"]),
+        mos(10, 0.5, "o1", ["vss", "gate_drv"] * 4 + ["vss"]),
         tap("vss"),
     ]},
     {"name": "pair", "kind": "p", "lvt": True, "islands": [
@@ -117,7 +137,7 @@ ROWS = [
 # Cc's bottom plate goes to vreg, which the decap holds, so its capacitance to the substrate stays off md.
 CAPS = [
     {"name": "c1", "top": "c1z", "bottom": "vss", "side": 91.3},
-    {"name": "cc", "top": "md", "bottom": "vreg", "side": 67.4},
+    {"name": "cc", "top": "md", "bottom": "vreg", "side": 72.0},
 ]
 CAP_MARGIN = 1.0
 CAP_TAB = 3.0
@@ -134,6 +154,7 @@ class Amplifier:
         self.tracks = []        # [net, x1, y1, x2, y2, vias] of every channel track
         self.straps = []        # [net, x1, y1, x2, y2] of the capacitors' met4 straps
         self.drive = None
+        self.shields = []       # {"track", "guards"}: a vss shield track and the tracks that it must cover
         self.drop_vias = []     # (net, x, vias) of every drop onto a track
 
     # finger cells
@@ -255,20 +276,28 @@ class Amplifier:
 
     # channels
 
-    def channel(self, drops, edge, up):
+    def channel(self, drops, edge, up, outer=False):
         """Met2 tracks for the nets of drops, stacked away from the row from edge; each drop
         rises or falls on met1 to its net's track and ends in vias."""
-        order = sorted({net for net, _, _ in drops}, key=ORDER.index)
+        order = channel_order({net for net, _, _ in drops}, outer)
         heavy = HEAVY if up else ()
         y = edge
         centres = {}
+        tracks = {}
         for net in order:
             width = HEAVY_TRACK_W if net in heavy else TRACK_W
             y1, y2 = (y, y + width) if up else (y - width, y)
             centres[net] = (y1 + y2) / 2
-            xs = [x for name, x, _ in drops if name == net]
-            self.tracks.append([net, min(xs) - 0.3, y1, max(xs) + 0.3, y2, 0])
+            xs = [x for name, x, _ in drops if name == net] or [0.0]
+            tracks[net] = ["vss" if net == SHIELD else net, min(xs) - 0.3, y1, max(xs) + 0.3, y2, 0]
+            self.tracks.append(tracks[net])
             y = y2 + TRACK_GAP if up else y1 - TRACK_GAP
+
+        # The shield's length is set once the tracks reach their trunks.
+        if SHIELD in order:
+            after = order[order.index(SHIELD) + 1:]
+            guards = [tracks[net] for net in (after or order[:-1])]
+            self.shields.append({"track": tracks[SHIELD], "guards": guards})
         for net, x, y_from in drops:
             yc = centres[net]
             half = (HEAVY_TRACK_W if net in heavy else TRACK_W) / 2
@@ -299,11 +328,13 @@ class Amplifier:
                     for net in island["gate"] if isinstance(island["gate"], list) else [island["gate"]]:
                         if net not in gate_nets:
                             gate_nets.append(net)
-            depth = sum(HEAVY_TRACK_W if net in HEAVY else TRACK_W for net in gate_nets) + TRACK_GAP * (len(gate_nets) - 1)
+            outer = spec is not ROWS[0]
+            gate_order = channel_order(gate_nets, outer)
+            depth = sum(HEAVY_TRACK_W if net in HEAVY else TRACK_W for net in gate_order) + TRACK_GAP * (len(gate_order) - 1)
             y0 = y + depth + 1.7
             height = max(island.get("w", RES_W) for island in spec["islands"] if island["type"] != "tap")
             strips, gates, length = self.row(spec, y0, height)
-            self.channel(gates, y0 - 1.7, up=False)
+            self.channel(gates, y0 - 1.7, up=False, outer=outer)
             if spec["kind"] == "p":
                 rect("nwell", -0.6, y0 + RING_BELOW[0] - 0.3, length + 0.6, y0 + height + RING_ABOVE[1] + 0.3)
             if spec.get("lvt"):
@@ -325,6 +356,7 @@ class Amplifier:
         needed = set(PORTS) | {cap[side] for cap in CAPS for side in ("top", "bottom")}
         needed |= {net for net, count in seen.items() if count > 1}
         order = [net for net in ORDER if net in needed]
+        order.insert(min(order.index(net) for net in FIRST_STAGE if net in order), SHIELD)
         trunks = {}
         self.trunk_span = {}
         x = x0
@@ -333,6 +365,7 @@ class Amplifier:
             trunks[net] = (x, x + width)
             x += width + TRUNK_GAP
         caps_x = x - TRUNK_GAP + 2.0
+        shield_trunk = trunks.pop(SHIELD)
 
         # capacitors, stacked from the bottom
         y = 0.0
@@ -355,6 +388,15 @@ class Amplifier:
             y = plate[3] + CAP_GAP
         top = max(height, y - CAP_GAP)
 
+        # Every track reaches its trunk, and each shield covers the tracks it guards and reaches
+        # the vss trunk.
+        for track in self.tracks:
+            if track[0] in trunks:
+                track[3] = max(track[3], trunks[track[0]][1])
+        for shield in self.shields:
+            shield["track"][1] = min(track[1] for track in shield["guards"])
+            shield["track"][3] = max([track[3] for track in shield["guards"]] + [trunks["vss"][1]])
+
         # trunks join their tracks and straps
         for net, (x1, x2) in trunks.items():
             ys = []
@@ -374,6 +416,16 @@ class Amplifier:
                 ys.append(max(ys) + 1.0)
             rect("met3", x1, min(ys), x2, max(ys))
             self.trunk_span[net] = (min(ys), max(ys))
+
+        # shield trunk beside the first-stage trunks, tied to the shield tracks that cross it
+        x1, x2 = shield_trunk
+        spans = [self.trunk_span[net] for net in FIRST_STAGE if net in self.trunk_span]
+        low, high = min(span[0] for span in spans), max(span[1] for span in spans)
+        rect("met3", x1, low, x2, high)
+        for shield in self.shields:
+            track = shield["track"]
+            if track[1] <= x1 and track[3] >= x2 and low <= track[2] and track[4] <= high:
+                self.canvas.cuts("via2", x1, track[2], x2, track[4])
         for track in self.tracks:
             if track[0] not in trunks:
                 rect("met2", *track[1:5])
