@@ -9,7 +9,9 @@ ibias1 ibias1 0 10u
 ibias2 ibias2 0 10u
 
 xamp vdd 0 en vref ibias1 ibias2 fb gate_drv vreg ldo_amp
-xpass vdd 0 en gate_drv gate_drv vreg fixture_pass
+xpass vdd 0 en gate_drv gate vreg fixture_pass
+* the pass gate's wiring, as the regulator's level file carries it
+rgate_tie gate_drv gate sky130_fd_pr__res_generic_m5 w=2 l=39
 xdivider vreg fb 0 fixture_string
 
 * load
