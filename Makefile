@@ -144,4 +144,4 @@ clean:
 
 # nominal ripple runs over the ranges, looking for the least supply rejection
 ripple-search: build
-	signoff sim benches/ranges.toml ripple -j 2 --out build/signoff/ripple_search
+	signoff sim benches/ranges.toml ripple -j 4 --out build/signoff/ripple_search
