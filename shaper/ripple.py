@@ -1,13 +1,13 @@
-"""Peak-to-peak ripple over whole periods of a disturbance."""
+"""Peak-to-peak ripple and its harmonics over whole periods of a disturbance."""
 
 import numpy as np
 
 
-def peak_to_peak(time, value, start, periods, frequency):
-    """Peak-to-peak of `value` over `periods` whole periods from `start`.
+def whole_periods(time, value, start, periods, frequency):
+    """The record as arrays, and the mask of `periods` whole periods from `start`.
 
     The window must lie inside the record and hold at least 20 points a period,
-    or the figure is refused.
+    or it is refused.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -21,6 +21,12 @@ def peak_to_peak(time, value, start, periods, frequency):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 20 * periods:
         raise ValueError("too few points in the window")
+    return time, value, inside
+
+
+def peak_to_peak(time, value, start, periods, frequency):
+    """Peak-to-peak of `value` over `periods` whole periods from `start`."""
+    _, value, inside = whole_periods(time, value, start, periods, frequency)
     window = value[inside]
     return float(window.max() - window.min())
 
@@ -31,20 +37,9 @@ def harmonics(time, value, start, periods, frequency, orders=(1, 2, 3), points=6
     The record is resampled onto an even grid, since the simulator's steps are
     not, and each harmonic is one Fourier coefficient over the whole window.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1:
-        raise ValueError("time and value must be vectors of one length")
-    if periods < 1 or frequency <= 0:
-        raise ValueError("need at least one period of a positive frequency")
+    time, value, _ = whole_periods(time, value, start, periods, frequency)
     if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
         raise ValueError("the record is not a rising time axis with finite values")
-    stop = start + periods / frequency
-    if start < time[0] or stop > time[-1]:
-        raise ValueError(f"window {start:g} to {stop:g} s is outside the record")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 20 * periods:
-        raise ValueError("too few points in the window")
     if max(orders) >= points / 2:
         raise ValueError("too few points a period for the highest harmonic")
 
