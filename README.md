@@ -15,39 +15,56 @@ The levels come from a voltage-mode DAC with non-binary weights. Each side has s
 
 ## Results
 
-All figures below come from the CI run of commit 197a44d (`.ci/run` on a clean clone with an empty HOME and TERM unset, which runs the tests and then `signoff run` on every configuration in `signoff/`). Every configuration ended in SIGNOFF PASS, and `signoff/pending` is empty. Later commits change only documents, the datasheet's generator with its tests, plots, and code comments, plus one refactor that leaves the benches' decks as they were: the prbs5 deck generated before and after it is the same text, and a dac_block run at tt after it gave the same skews to 0.01 ps. Every leaf of the analog core is drawn, extracted with capacitance only and its parallel fingers merged (`layout/merge_fingers.py`), and every bench of `signoff/shaper.toml` and `signoff/crossings.toml` simulates those extracted netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Rows with mismatch ran 30 fixed seeds at each corner.
+All figures below come from the CI run of commit 3697223 (`.ci/run` on a clean clone with an empty HOME and TERM unset, which runs the tests and then `signoff run` on every configuration in `signoff/`). Every configuration ended in SIGNOFF PASS, and `signoff/pending` is empty. Later commits change documents, the datasheet and its plots, and one refactor of the ripple window's checks (`shaper/ripple.py`) that leaves its figures as they were, which the tests show. Every leaf of the analog core is drawn, extracted with capacitance only and its parallel fingers merged (`layout/merge_fingers.py`), and every bench of `signoff/shaper.toml` and `signoff/crossings.toml` simulates those extracted netlists. Capacitance-only extraction drops the straps between and inside the leaves, so the regulator's level file (`cells/ldo.spice`) and `cells/shaper_analog.spice` carry them as the kit's metal resistors: the pass gate's wiring as its layout script prints it, the pass device's own plate straps, and each feed between the leaves as the assembly will route it, with the divider's top sensed where vreg enters the array. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V, 125 C) and ss_cold_high_supply (ss, 1.98 V, -40 C, high passives). Rows with mismatch ran 30 fixed seeds at each corner.
 
-The column "before" is the worst figure of the CI run of commit d27863b, with the output array drawn, every other block on its schematic and two kinds of retiming flop, so the two columns show what this step cost or gave.
+The column "before" is the worst figure of the CI run of commit 197a44d, which had the same figures as the clean-clone run of commit fee97b3 at the four earlier corners. At ss_cold_high_supply that design missed the ripple row with 4.88 mV pp (a nominal run outside CI, with a third harmonic larger than its fundamental) and had 50.0 degrees of phase margin at 14 mA.
 
 The whole-circuit benches (prbs9, prbs5) and the model's block runs simulate the logic netlist of the project's own synthesis (`scripts/synth_logic.ys`, written to `build/logic/shaper_logic.v` and converted to SPICE on the kit's transistor netlists of sky130_fd_sc_hd), behind one clkbuf_16. The routed netlist of the OpenROAD flow is judged by the flow's own slack, and the simulated one is timed by the same flow bench in OpenSTA with the same SDC, corners and derate.
 
-| Row | Limit | Before | Worst figure | Where |
-|---|---|---|---|---|
-| Level error, default trim | at most 2% of span | 0.127% | 0.103% | ss_cold, sample 20 |
-| Level error, after trim | at most 2% of span | 0.116% | 0.085% | ff_hot, sample 20 |
-| Full-scale swing after trim, -40/27/125 C and 1.62/1.8/1.98 V | 1.14 to 1.26 V | 1.171 to 1.223 V | 1.171 to 1.223 V | low end at ss_cold, 125 C, 1.62 V |
-| Full-scale swing at the default code (reported) | none | 1.094 to 1.306 V | 1.094 to 1.306 V | |
-| Output ripple from 50 mV pp at 10 MHz on vdd, full scale | at most 3 mV pp | 1.12 mV pp | 1.95 mV pp | ss_cold, sample 15 |
-| Regulator phase margin, 4 to 14 mA, codes 0, 16, 31 | at least 45 degrees | 56.5 degrees | 56.1 degrees | ff_hot, 4 mA, code 0 |
-| Rail settling to 1% after enable, 12 mA | at most 2 us | 1.61 us | 1.54 us | ss_cold, code 31 |
-| Rail error after a slow supply ramp | at most 1% | 0.014% | 0.015% | ss_cold |
-| Power, PRBS-9, first 128 bits | at most 50 mW | 25.9 mW | 26.1 mW | tt |
-| Symbol errors, PRBS-9, first 128 bits | 0 | 0 | 0 | tt |
-| Symbol errors, two periods of PRBS-5 | 0 | 0 | 0 | every corner |
-| First side lobe against NRZ, PRBS-9 (model) | at least 15 dB (stretch 20 dB) | 22.78 dB | 25.10 dB (25.12 dB at tt) | ss_hot |
-| Model against transistors, first side-lobe power over one PRBS-5 period | at most 1.5 dB | 0.20 dB | 0.18 dB | ss_hot |
-| Logic testbench failures (RTL, Icarus) | 0 | 0 | 0 | |
-| Unknown outputs and wrong reset-code bits from reset to ten clocks after release | 0 | 0 | 0 | |
-| Setup slack, routed logic, ss_n40C_1v60 and ff_n40C_1v95, 5% derate | at least 0 | 0.161 ns | 0.018 ns | ss_n40C_1v60 |
-| Hold slack, routed logic, same corners | at least 0 | 0.097 ns | 0.172 ns | ff_n40C_1v95 |
-| Routing DRC, antenna and unrouted nets | 0 | 0 | 0 | |
-| Logic testbench failures on the routed netlist (project's row) | 0 | 0 | 0 | |
-| Retiming flops in the routed netlist (project's row) | exactly 14 | 14 | 14 (all dfbbp_1) | |
-| Setup and hold slack of the simulated netlist (project's rows) | at least 0 | 0.049 and 0.082 ns | 0.049 and 0.036 ns | ss_n40C_1v60 |
+| Row | Limit | Before | Worst figure | Where | Source |
+|---|---|---|---|---|---|
+| Level error, default trim | at most 2% of span | 0.103% | 0.112% | ss_cold, sample 20 | extracted core |
+| Level error, after trim | at most 2% of span | 0.085% | 0.100% | ff_hot, sample 20 | extracted core |
+| Full-scale swing after trim, -40/27/125 C and 1.62/1.8/1.98 V | 1.14 to 1.26 V | 1.171 to 1.223 V | 1.170 to 1.222 V | low end at ss_cold, 125 C, 1.62 V | extracted core |
+| Full-scale swing at the default code (reported) | none | 1.094 to 1.306 V | 1.092 to 1.305 V | | extracted core |
+| Output ripple from 50 mV pp at 10 MHz on vdd, full scale | at most 3 mV pp | 1.95 mV pp | 1.153 mV pp (0.596 at ss_cold_high_supply) | ss_cold, sample 21 | extracted core |
+| Regulator phase margin, 4 to 14 mA, codes 0, 16, 31 | at least 45 degrees | 56.1 degrees | 59.26 degrees (64.51 at ss_cold_high_supply) | ff_hot, 4 mA, code 0 | extracted core |
+| Regulator gain margin (printed, not a row) | plan: 10 dB | 9.66 dB | 11.64 dB | ss_cold_high_supply, 14 mA, code 0 | extracted core |
+| Rail settling to 1% after enable, 12 mA | at most 2 us | 1.54 us | 1.637 us | ss_cold, code 31 | extracted core |
+| Rail error after a slow supply ramp | at most 1% | 0.015% | 0.030% | ss_hot | extracted core |
+| Power, PRBS-9, first 128 bits | at most 50 mW | 26.1 mW | 26.1 mW | tt | extracted core (see below) |
+| Symbol errors, PRBS-9, first 128 bits | 0 | 0 | 0 | tt | extracted core (see below) |
+| Symbol errors, two periods of PRBS-5 | 0 | 0 | 0 | every corner | extracted core |
+| First side lobe against NRZ, PRBS-9 | at least 15 dB (stretch 20 dB) | 25.10 dB | 25.10 dB (25.11 dB at ss_cold_high_supply) | ss_hot | model, from block runs on the extracted core |
+| Model against transistors, first side-lobe power over one PRBS-5 period | at most 1.5 dB | 0.18 dB | 0.19 dB | ss_hot | model against the extracted core |
+| Logic testbench failures (RTL, Icarus) | 0 | 0 | 0 | | logic simulation |
+| Unknown outputs and wrong reset-code bits from reset to ten clocks after release | 0 | 0 | 0 | | logic simulation |
+| Setup slack, routed logic, ss_n40C_1v60 and ff_n40C_1v95, 5% derate | at least 0 | 0.018 ns | 0.018 ns | ss_n40C_1v60 | routed netlist, OpenROAD |
+| Hold slack, routed logic, same corners | at least 0 | 0.172 ns | 0.172 ns | ff_n40C_1v95 | routed netlist, OpenROAD |
+| Routing DRC, antenna and unrouted nets | 0 | 0 | 0 | | routed netlist, OpenROAD |
+| Logic testbench failures on the routed netlist (project's row) | 0 | 0 | 0 | | routed netlist, Icarus |
+| Retiming flops in the routed netlist (project's row) | exactly 14 | 14 | 14 (all dfbbp_1) | | routed netlist |
+| Setup and hold slack of the simulated netlist (project's rows) | at least 0 | 0.049 and 0.036 ns | 0.049 and 0.036 ns | ss_n40C_1v60 | synthesised netlist, OpenSTA |
 
 The sign-off prints the power and PRBS-9 symbol rows as "met on the schematic", although the run folder's netlist (`build/signoff/shaper/spec/prbs9/tt/cells.spice`) holds the extracted leaves, as the other benches' do; the logic, which has no layout, is the only part there on its netlist.
 
-The tester procedure picked trim codes 16 to 17 at tt, 24 to 26 at ss_cold and ss_hot, and 7 to 8 at ff_hot, as before.
+The worst figure at each corner of the rows that the drawn core's margins bear on, before (CI run of commit 197a44d; the fifth corner from the nominal runs named above) and after (this CI run):
+
+| Corner | Ripple, 30 seeds | Phase margin | Gain margin | Settling, code 31 worst |
+|---|---|---|---|---|
+| tt | 0.79 mV pp | 68.92 degrees | 14.53 dB | 1.041 us |
+| ss_cold | 1.153 mV pp (before 1.95) | 68.58 degrees | 12.44 dB (before 9.66) | 1.637 us (before 1.54) |
+| ss_hot | 1.106 mV pp | 66.54 degrees | 15.41 dB | 1.289 us |
+| ff_hot | 0.929 mV pp | 59.26 degrees (before 56.1) | 17.19 dB | 0.614 us |
+| ss_cold_high_supply | 0.596 mV pp (before 4.88, nominal) | 64.51 degrees (before 50.0) | 11.64 dB | 1.288 us |
+
+The ripple bench now prints the 10 MHz fundamental and the second and third harmonics of the output ripple beside its peak-to-peak. In this run the second harmonic is at most 0.04 mV pp and the third at most 0.001 mV pp at every corner, so no device switches with the ripple. The whole-circuit runs print the pre-drivers' rail droop on PRBS data (vpd_droop_mv, from its level before the data to its lowest during the data): 30.6 mV on PRBS-9 at tt, and 29.2 to 40.2 mV on PRBS-5 over the five corners (ss_hot highest).
+
+The tester procedure picked trim codes 16 to 17 at tt, 24 to 26 at ss_cold, ss_hot and ss_cold_high_supply, and 7 to 8 at ff_hot.
+
+### Supply rejection over the ranges
+
+`make ripple-search` runs the ripple bench without mismatch at 21 points of the specification's ranges (`benches/ranges.toml`): every process at -40 C and 1.98 V with both passive corners, and a few points at -40 C and 1.62 V, 27 C and 125 C. With the circuits of commit 3697223 (extracted core, a run outside CI) the least rejection is at fs, 125 C, 1.62 V with high passives, 1.07 mV pp at the output, and every point is between 0.54 and 1.07 mV pp with a third harmonic of at most 0.001 mV pp. No point misses the specification's 3 mV pp, so no row was added to `signoff/crossings.toml`. Before the bias's start-up branch was mended, the same search gave 4.94 mV pp at ss, -40 C, 1.98 V with high passives and 3.95 mV pp at tt, -40 C, 1.98 V.
 
 ### Skew and the side lobe
 
@@ -71,14 +88,15 @@ The logic's flow is described in `doc/logic_flow.rst`. `benches/flow.py` runs th
 
 The same CI run holds the specification's rows at the crossings of its ranges that no locked corner has, in `signoff/crossings.toml`: ff at 125 C and 1.62 V with low passives (ff_hot_low_supply), ss at -40 C and 1.62 V with low passives (ss_cold_low_passives) and ff at 125 C and 1.98 V with high passives (ff_hot_high_passives). The runs that led to it are in `doc/crossings.rst`.
 
-| Row at the crossings | Limit | Before | Worst figure | Where |
-|---|---|---|---|---|
-| Regulator phase margin | at least 45 degrees | 56.3 degrees | 54.7 degrees | ff_hot_low_supply, 4 mA, code 0 |
-| Rail settling after enable | at most 2 us | 1.02 us | 0.95 us | ff_hot_high_passives, code 31 |
-| Rail error after a slow ramp | at most 1% | 0.018% | 0.019% | ff_hot_high_passives |
-| Output ripple | at most 3 mV pp | 1.26 mV pp | 1.71 mV pp | ss_cold_low_passives |
-| Level error, default trim and after trim | at most 2% of span | 0.481% | 0.481% | ss_cold_low_passives, after trim |
-| Full-scale swing after trim | 1.14 to 1.26 V | 1.163 to 1.200 V | 1.163 to 1.200 V | low end at ff_hot_high_passives |
+| Row at the crossings | Limit | Before | Worst figure | Where | Source |
+|---|---|---|---|---|---|
+| Regulator phase margin | at least 45 degrees | 54.7 degrees | 57.21 degrees | ff_hot_low_supply, 4 mA, code 0 | extracted core |
+| Regulator gain margin (printed, not a row) | plan: 10 dB | | 14.28 dB | ff_hot_high_passives, 14 mA, code 0 | extracted core |
+| Rail settling after enable | at most 2 us | 0.95 us | 1.139 us | ff_hot_high_passives, code 31 | extracted core |
+| Rail error after a slow ramp | at most 1% | 0.019% | 0.040% | ff_hot_low_supply | extracted core |
+| Output ripple | at most 3 mV pp | 1.71 mV pp | 1.29 mV pp | ss_cold_low_passives | extracted core |
+| Level error, default trim and after trim | at most 2% of span | 0.481% | 0.487% | ss_cold_low_passives, after trim | extracted core |
+| Full-scale swing after trim | 1.14 to 1.26 V | 1.163 to 1.200 V | 1.161 to 1.199 V | low end at ff_hot_high_passives | extracted core |
 
 ### The drawn core
 
@@ -88,14 +106,14 @@ Each leaf has its own configuration of kind analog, with zero DRC errors in the 
 |---|---|---|---|
 | Output array | 19,073 um2 | level error at held codes 0.043% (ss_cold) | at most 1% |
 | Pre-driver (drawn once, placed 14 times) | 397 um2, 5,554 um2 for 14 | rise less fall delay into a unit's gate -14.9 ps, slower delay 798 ps (ss_hot) | within 20 ps, at most 1000 ps |
-| Bias | 2,446 um2 | sink currents 5.50 to 18.34 uA over 30 seeds (low end ss_cold) | 5.4 to 19.9 uA |
-| Error amplifier | 39,401 um2 | input offset, mean and 3 sigma of 30 seeds, -3.59 to 3.55 mV (ss_cold) | within 6 mV |
+| Bias | 4,759 um2 | sink currents 5.80 to 18.64 uA over 30 seeds at 14 corners (low end ff, -40 C, 1.62 V, high passives); start-up margin under ripple 500 mV (ff_hot) | 5.4 to 19.9 uA; at least 300 mV |
+| Error amplifier | 40,640 um2 | input offset, mean and 3 sigma of 30 seeds, -4.27 to 3.98 mV (tt) | within 6 mV |
 | Feedback divider | 16,859 um2 | ratio error at codes 0, 16 and 31, mean plus 3 sigma, 0.213% (ff_hot) | at most 0.4% |
-| Pass device | 28,348 um2 | vds above vdsat at 14 mA, 1.30 V rail, 1.595 V supply, 153.0 mV (ss_hot) | at least 146 mV |
+| Pass device | 30,350 um2 | vds above vdsat at its own terminals at 14 mA, 1.30 V rail, 1.595 V supply behind the package and its straps, 147.2 mV (ss_hot) | at least 146 mV |
 | Decap | 172,002 um2 | 971.8 pF on vreg and 194.1 pF on vpd at 10 MHz (ff_hot) | at least 927 pF and 190 pF |
-| Sum | 283,683 um2 (0.284 mm2) | | plan: 0.25 mm2 |
+| Sum | 289,237 um2 (0.289 mm2) | | plan: 0.25 mm2 |
 
-The layout scripts print the strap resistances of their high-current paths from their own geometry, because capacitance-only extraction leaves them out: 0.036 Ohm from vdd to the pass device and 0.044 Ohm from it to vreg (0.5 and 0.6 mV at 14 mA), 0.74 Ohm on the amplifier's gate_drv and 0.84 Ohm on its vss, 5.48 Ohm for the vpd feed with its contacts, and, for the array, at most 0.106 Ohm of difference to vreg, 0.128 Ohm to vss and 0.164 Ohm to the outputs.
+The layout scripts print the strap resistances of their high-current paths from their own geometry, because capacitance-only extraction leaves them out. The pass device's gate wiring is 0.553 Ohm effective, 0.050 ns of Elmore delay to the far fingers into 66 pF (0.921 Ohm and 0.082 ns at 125 C with high resistors, against the plan's 0.2 ns). Its plates give 0.0435 Ohm on vdd and 0.0325 Ohm on vreg on average over the fingers (0.066 and 0.047 Ohm to the far finger). The amplifier prints 0.74 Ohm on its gate_drv and 0.84 Ohm on its vss, and the decap 5.48 Ohm for the vpd feed with its contacts. Behind the three equal feed branches that the assembly will draw (60 um of 16 um met5 for vreg and of met4 for vss, each), the array's units differ by at most 0.038 Ohm to vreg and 0.045 Ohm to vss, against the plan's 0.3 Ohm, and by 0.164 Ohm to the outputs. The regulator's level file carries the gate wiring, the pass device's plates and the feeds as the kit's met4 and met5 resistors; the vreg feed to the array is 0.036 Ohm typical and 0.056 Ohm at 125 C with high resistors.
 
 ![layout of the output array](doc/plots/dac_array_layout.png)
 
@@ -105,7 +123,7 @@ The other leaves' plots are in `doc/plots/` and in the datasheet.
 
 ### Planted faults
 
-Five faults are planted by CI in copies of the project, each a patch under `tests/faults/`, and all five were caught in the CI run above:
+Five faults are planted by CI in copies of the project, each a patch under `tests/faults/`, and all five were caught in the CI run above (the compensation fault now patches the resized amplifier):
 
 | Fault | Caught by |
 |---|---|
@@ -117,7 +135,7 @@ Five faults are planted by CI in copies of the project, each a patch under `test
 
 ### Plots
 
-The plots come from the same CI run, through `make datasheet`: the staircase of the whole circuit at tt, and the spectrum over one steady-state period of PRBS-5 at tt of the transistors and of the model against NRZ of the same swing. The datasheet (`doc/datasheet.rst`) holds these and the others.
+The plots come from the same CI run, through `make datasheet` on its clone: the staircase of the whole circuit at tt, and the spectrum over one steady-state period of PRBS-5 at tt of the transistors and of the model against NRZ of the same swing. The datasheet (`doc/datasheet.rst`) holds these and the others.
 
 ![staircase](doc/plots/datasheet_staircase.png)
 
@@ -125,24 +143,23 @@ The plots come from the same CI run, through `make datasheet`: the staircase of 
 
 ### CI time
 
-`.ci/run` took 58 min 14 s (3494 s) on 8 cores with an empty HOME and TERM unset in the run of commit 197a44d, set-up, logic synthesis, the flow and the drawing and extraction of every leaf included, against the plan's aim of 30 minutes (the run of commit 762ebec took 1817 s with only the array drawn). The crossings and the seven leaf configurations ran one after another on two cores beside the models configuration and were done about 18 minutes in. The models configuration took 2886 s for its rows and 511 s for its three faults. The sign-off starts the runs in the order of the rows in the locked limits, not of the benches, so the mismatch runs of dc and ripple still went first (23 minutes on six cores) although the whole-circuit benches are now listed first, and the whole-circuit runs started only then. The longest single run was the 128-bit prbs9 run at tt, 24 min 22 s, and the four prbs5 runs took 13.7 to 16.6 minutes each, against the plan's 10 minutes for one run: the extracted core's wiring capacitance makes the whole-circuit runs slower even with its fingers merged. Both the 30-minute aim and the limit for one run are missed; shorter whole-circuit runs are not done.
+`.ci/run` took 58 min 34 s (3514 s) on 8 cores with an empty HOME and TERM unset in the run of commit 3697223, set-up, logic synthesis, the flow and the drawing and extraction of every leaf included, against the specification's aim of 30 minutes (58 min 14 s for commit 197a44d with four corners). The models configuration took 2727 s for its rows and 680 s for its three faults. The whole-circuit transients now run on KLU (`.options klu`), so the 128-bit prbs9 run at tt, the longest single run, took 15 min 21 s against 24 min 22 s before, and each of the five prbs5 runs 11.6 to 12.7 minutes against 13.7 to 16.6 minutes for four. The fifth corner adds a prbs5 run, a spectrum run and 60 mismatch runs, so the saving went to the new corner. Both the 30-minute aim and the plan's 10 minutes for one run are still missed.
 
 ## Known weak points
 
-Every row above that is measured is met. These budgets of the plan are not, or only just:
+Every row above that is measured is met. These budgets of the plan, and targets that the drawn core set itself, are not, or only just:
 
 - Same-side unlike edges of the units are 55 to 181 ps apart against the plan's 30 ps (table above), because dfbbp_1's output rises later than it falls; like edges are 2.5 to 6.9 ps.
-- Drawing the core cost supply rejection: the worst output ripple rose from 1.12 to 1.95 mV pp at the locked corners and from 1.26 to 1.71 mV pp at the crossings, against the specification's 3 mV pp and the plan's 1 mV pp (`doc/failures/ldo_drawn_core_margin.rst`). The shielding that would take it back is not drawn.
-- Drawing the core cost phase margin, which a larger zero resistor (2.75 kOhm) gave back at the locked corners (56.1 degrees against 56.5 before), but not at the crossings: 54.7 degrees at ff_hot_low_supply against 56.3 before and the plan's 55.
-- The drawn core is 0.284 mm2 against the plan's 0.25 mm2, most of it the decap (0.172 mm2), and the wiring between leaves is not drawn. The decap gives 972 to 1057 pF on vreg against the plan's 1.04 nF, as its schematic did.
+- Supply rejection came back only part of the way that drawing cost. The worst output ripple over 30 seeds is 1.153 mV pp at the four earlier corners (ss_cold) against the schematic core's 1.12 mV pp, and 1.29 mV pp at the crossings (ss_cold_low_passives, nominal) against 1.26 mV pp, both 0.03 mV pp over. At ss_cold_high_supply it is 0.596 mV pp against 1.5 mV pp. The specification's 3 mV pp holds everywhere, but the plan's 1 mV pp is missed at ss_cold, ss_hot and two crossings. The pass device's finger cell still couples 0.84 pF from gate to vreg, most of it between drain contacts and gate fingers, and the amplifier's vss shields gave back nothing measurable, because what couples there lies between nets of one transistor (`doc/failures/ldo_drawn_core_margin.rst`).
+- Settling after enable is 1.637 us at ss_cold, code 31, against the plan's 1.5 us (1.54 us before). The larger Cc that gives the inner loop its margin at -40 C and 1.98 V also slows the outer loop.
+- The pass device's margin row holds with 1.2 mV to spare (147.2 against 146 mV at ss_hot), now that it counts the package and the leaf's straps.
+- The feeds between the leaves are resistors from planned routes in the level files; the macro is not assembled, so no drawn strap checks them yet.
+- The drawn core is 0.289 mm2 against the plan's 0.25 mm2, most of it the decap (0.172 mm2); the bias grew to 4,759 um2 with its longer mirrors. The decap gives 972 to 1057 pF on vreg against the plan's 1.04 nF, as its schematic did.
 - The routed logic's setup slack is 0.018 ns at ss_n40C_1v60 (a reset recovery path from the synchroniser), against 0.161 ns with two kinds of flop and the plan's 0.3 ns. The simulated netlist keeps 0.049 ns of setup and 0.036 ns of hold slack.
-- The bias's lowest sink current over 30 seeds is 5.50 uA at ss_cold, 0.1 uA above the level below which its start-up branch turns back on.
-- Settling after enable is 1.54 us at ss_cold, code 31, against the plan's 1.5 us.
+- The bias's sink currents hold 5.4 to 19.9 uA with about 7% to spare at each end over 30 seeds at its 14 corners, which is about two sigma of its mismatch.
 - The model's jitter estimate still takes the noise of a dfrtp_1's clock inverters, not of dfbbp_1's.
-- A review of the regulator alone with ideal bias sinks found that the start-up aid can fire twice at ss_cold and let the rail fall by up to 78 mV during enable. With the real bias block the enable bench shows a fall of at most 5.0 mV at every corner and crossing in the CI run (2.75 mV before the core was drawn). A latch that lets the aid fire once per enable is not built.
-- At ss_cold_low_passives the units' pull-ups are weak, so the level error after trim is 0.48% of span there against at most 0.085% at the locked corners.
-
- is 25.3 dB at worst in the stability bench, against the plan's 28 dB. The ripple row still holds with 1.12 mV pp at the output.
+- A review of the regulator alone with ideal bias sinks found that the start-up aid can fire twice at ss_cold and let the rail fall by up to 78 mV during enable. With the real bias block the enable bench shows a fall of at most 3.5 mV at every corner and crossing in the CI run. A latch that lets the aid fire once per enable is not built.
+- At ss_cold_low_passives the units' pull-ups are weak, so the level error after trim is 0.49% of span there against at most 0.10% at the locked corners.
 
 ## Running it
 
@@ -155,7 +172,7 @@ The two commands below do all the set-up on a fresh machine (pip packages, and `
 
 The project needs `signoff`, the sign-off command of this design environment, on the PATH, together with ngspice 45, Yosys, Magic, Netgen, Icarus Verilog, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that everything that failed is listed in `signoff/pending`. The CI run above ended in SIGNOFF PASS for every configuration, with an empty pending list.
 
-Other targets: `make layout` draws every leaf into `build/layout/`, prints the strap resistances and writes the merged extracted netlists; `make flow` runs the logic's OpenROAD flow by itself; `make blocks` runs the block benches (dac_block and logic_tt) at the four corners; `make crossings` runs them and the regulator's benches at the crossings.
+Other targets: `make layout` draws every leaf into `build/layout/`, prints the strap resistances and writes the merged extracted netlists; `make flow` runs the logic's OpenROAD flow by itself; `make blocks` runs the block benches (dac_block and logic_tt) at the four corners; `make crossings` runs them and the regulator's benches at the crossings; `make ripple-search` runs the ripple bench without mismatch over the ranges.
 
 `make prbs9-full` runs a whole PRBS-9 period of the whole circuit at tt, with 64 bits more so that one whole period lies in the periodic steady state (575 bits), which takes too long for CI. `make spectrum-full` then runs the spectrum bench at the four corners and compares the model at tt with one steady-state period of that run. Their last runs were at commits 6f8949f and ee1d2e8, with only the output array drawn and two kinds of retiming flop; they were not repeated on the drawn core with one kind of flop. Those runs gave these figures. The whole circuit ran 62 minutes in one thread (partly beside the CI run) and decoded all 575 bits without error at code 16, with 25.8 mW (extracted array). Over one steady-state period from bit 32 its first side lobe lies 24.20 dB below NRZ of its own swing (1.201 V pp), and the model at tt gives 24.16 dB, 0.04 dB apart. The model's figures at the four corners were those of that design's CI run to the printed digit (24.16, 22.78, 23.25 and 24.79 dB). No failure was seen in either target.
 
