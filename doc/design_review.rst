@@ -374,9 +374,9 @@ The drawn core was read again as at a design review, with runs of the landed ben
      - the array's printed spread and its tests of the rail network (``tests/test_straps.py``); the levels rows on the level with the feed resistors.
    * - At -40 C and 1.98 V the bias's start-up sense node sat at about 0.6 V and the start-up device pulled pg on every ripple peak, so the output ripple reached 4.88 mV pp at ss with high passives (3 mV limit) with a third harmonic twice its fundamental, where no locked corner looked.
      - misses a limit of the specification
-     - The start-up branch compares currents about 20 times apart (a 0.42 by 8 um pull-up against two 4 by 0.5 um fingers on ng), so su stays within a few mV of vss once the reference runs (``doc/failures/bias_startup_ripple.rst``). The fifth locked corner ss_cold_high_supply runs every row, and the ripple bench prints the 10 MHz fundamental and the second and third harmonics beside the peak-to-peak.
+     - The start-up branch compares currents five times or more apart (a 0.42 by 8 um pull-up, at most 2.4 uA, against two 4 by 0.5 um fingers on ng that each sink about the reference current), so su stays within 10 mV of vss once the reference runs, and the bias's mirrors went to L 4 um so that its current moves half as much with supply (see "Bias start-up branch firing on supply ripple"). The ripple at ss_cold_high_supply fell from 4.88 mV pp (nominal) to 0.596 mV pp over 30 seeds in the CI run of commit 3697223. The fifth locked corner ss_cold_high_supply runs every row, and the ripple bench prints the 10 MHz fundamental and the second and third harmonics beside the peak-to-peak.
      - the ripple and levels rows with mismatch at ss_cold_high_supply; the bias's start-up margin row at -40 C and 1.98 V over process and passives; the ripple bench's harmonics and their tests with a pure sine and a known third harmonic (``tests/test_measures.py``); the nominal ripple runs over the ranges (``make ripple-search``).
    * - The start-up margin is least at fast process, high supply and cold with high resistors, which the fifth corner (ss) does not hold.
      - misses a limit at an allowed point
-     - The bias's configuration runs its rows at -40 C and 1.98 V with tt and with ss, ff, sf and fs at both passive corners, and at the two ends of its current over the ranges. The bias bench prints the sense node's peak under 50 mV pp of ripple against the start-up device's threshold, and start-up from zero current is shown again at every corner.
+     - The bias's configuration runs its rows at -40 C and 1.98 V with tt and with ss, ff, sf and fs at both passive corners, and at the two ends of its current over the ranges (5.80 to 18.64 uA over 30 seeds). The bias bench prints the sense node's peak under 50 mV pp of ripple against the start-up device's threshold, and start-up from zero current is shown again at every corner. The start-up margin is at least 500 mV over 30 seeds at every corner of the bias's configuration (ff_hot least).
      - bias_startup_margin, bias_ng_ripple and bias_startup rows (``signoff/bias.toml``); the startup row at every locked corner.
