@@ -15,7 +15,7 @@ The levels come from a voltage-mode DAC with non-binary weights. Each side has s
 
 ## Results
 
-All figures below come from the CI run of commit 3697223 (`.ci/run` on a clean clone with an empty HOME and TERM unset, which runs the tests and then `signoff run` on every configuration in `signoff/`). Every configuration ended in SIGNOFF PASS, and `signoff/pending` is empty. Later commits change documents, the datasheet and its plots, and one refactor of the ripple window's checks (`shaper/ripple.py`) that leaves its figures as they were, which the tests show. Every leaf of the analog core is drawn, extracted with capacitance only and its parallel fingers merged (`layout/merge_fingers.py`), and every bench of `signoff/shaper.toml` and `signoff/crossings.toml` simulates those extracted netlists. Capacitance-only extraction drops the straps between and inside the leaves, so the regulator's level file (`cells/ldo.spice`) and `cells/shaper_analog.spice` carry them as the kit's metal resistors: the pass gate's wiring as its layout script prints it, the pass device's own plate straps, and each feed between the leaves as the assembly will route it, with the divider's top sensed where vreg enters the array. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V, 125 C) and ss_cold_high_supply (ss, 1.98 V, -40 C, high passives). Rows with mismatch ran 30 fixed seeds at each corner.
+All figures below come from the CI run of commit 3697223 (`.ci/run` on a clean clone with an empty HOME and TERM unset, which runs the tests and then `signoff run` on every configuration in `signoff/`). Every configuration ended in SIGNOFF PASS, and `signoff/pending` is empty. Later commits change documents, the datasheet and its plots, and one refactor of the ripple window's checks (`shaper/ripple.py`). The tests pass after it, and a ripple run at ss_cold_high_supply without mismatch gave the same figures to the printed digit before and after it. Every leaf of the analog core is drawn, extracted with capacitance only and its parallel fingers merged (`layout/merge_fingers.py`), and every bench of `signoff/shaper.toml` and `signoff/crossings.toml` simulates those extracted netlists. Capacitance-only extraction drops the straps between and inside the leaves, so the regulator's level file (`cells/ldo.spice`) and `cells/shaper_analog.spice` carry them as the kit's metal resistors: the pass gate's wiring as its layout script prints it, the pass device's own plate straps, and each feed between the leaves as the assembly will route it, with the divider's top sensed where vreg enters the array. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_hot (1.98 V, 125 C) and ss_cold_high_supply (ss, 1.98 V, -40 C, high passives). Rows with mismatch ran 30 fixed seeds at each corner.
 
 The column "before" is the worst figure of the CI run of commit 197a44d, which had the same figures as the clean-clone run of commit fee97b3 at the four earlier corners. At ss_cold_high_supply that design missed the ripple row with 4.88 mV pp (a nominal run outside CI, with a third harmonic larger than its fundamental) and had 50.0 degrees of phase margin at 14 mA.
 
