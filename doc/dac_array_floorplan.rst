@@ -122,7 +122,7 @@ Each output bus overlaps its own rail over 19.4 um of its width, outp over vreg 
 Electromigration
 ----------------
 
-A signal unit carries at most 2 mA at a held code (one unit high into the 100 Ohm load), a balance unit at most 3.67 mA, and the rail up to 14 mA. The stacks were sized for 4 mA a unit, so every unit has margin over its own current. The kit's LEF gives average DC limits at 90 C, which we derate to 125 C by Black's equation (0.9 eV, current exponent 2), a factor of 3.54: met1 and met2 0.79 mA/um, met3 and met4 1.92 mA/um, met5 2.87 mA/um, 0.082 mA a via, 0.136 mA a via2 or via3, 0.70 mA a via4 and 0.10 mA an mcon. The worst held unit current is balance 1 at 3.67 mA (untrimmed, ff, low resistors). The script prints the cut counts of each stack:
+A signal unit carries at most 2 mA at a held code, a balance unit at most 3.67 mA, and the rail up to 14 mA. The stacks were sized for 4 mA a unit, so every unit has margin over its own current. The kit's LEF gives average DC limits at 90 C, which we derate to 125 C by Black's equation (0.9 eV, current exponent 2), a factor of 3.54: met1 and met2 0.79 mA/um, met3 and met4 1.92 mA/um, met5 2.87 mA/um, 0.082 mA a via, 0.136 mA a via2 or via3, 0.70 mA a via4 and 0.10 mA an mcon. The worst held unit current is balance 1 at 3.67 mA (untrimmed, ff, low resistors). The script prints the cut counts of each stack:
 
 .. list-table::
    :header-rows: 1
