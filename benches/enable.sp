@@ -1,4 +1,5 @@
-* ldo rail settling after enable, shaper_analog held at the reset code
+* ldo rail settling after enable and after en returns to a partly discharged rail, shaper_analog
+* held at the reset code
 
 .include cells/shaper_analog.spice
 
@@ -6,7 +7,30 @@
 vdd vdd 0 {vdd}
 vref_src vref_src 0 0.6
 rref vref_src vref 1k
-ven en_src 0 pulse(0 {vdd} 0.5u 100p 100p 1 2)
+* en rises at 0.5 us onto a discharged rail. Once the rail has settled it goes low for 0.05 to
+* 1.0 us in 0.05 us steps, each return followed by 2.6 us high, so it comes back to a rail that
+* holds anything from nearly all its charge to less than the low-rail detector's trip point.
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd}
++ 4.00u {vdd} 4.001u 0 4.05u 0 4.051u {vdd}
++ 6.65u {vdd} 6.651u 0 6.75u 0 6.751u {vdd}
++ 9.35u {vdd} 9.351u 0 9.50u 0 9.501u {vdd}
++ 12.10u {vdd} 12.101u 0 12.30u 0 12.301u {vdd}
++ 14.90u {vdd} 14.901u 0 15.15u 0 15.151u {vdd}
++ 17.75u {vdd} 17.751u 0 18.05u 0 18.051u {vdd}
++ 20.65u {vdd} 20.651u 0 21.00u 0 21.001u {vdd}
++ 23.60u {vdd} 23.601u 0 24.00u 0 24.001u {vdd}
++ 26.60u {vdd} 26.601u 0 27.05u 0 27.051u {vdd}
++ 29.65u {vdd} 29.651u 0 30.15u 0 30.151u {vdd}
++ 32.75u {vdd} 32.751u 0 33.30u 0 33.301u {vdd}
++ 35.90u {vdd} 35.901u 0 36.50u 0 36.501u {vdd}
++ 39.10u {vdd} 39.101u 0 39.75u 0 39.751u {vdd}
++ 42.35u {vdd} 42.351u 0 43.05u 0 43.051u {vdd}
++ 45.65u {vdd} 45.651u 0 46.40u 0 46.401u {vdd}
++ 49.00u {vdd} 49.001u 0 49.80u 0 49.801u {vdd}
++ 52.40u {vdd} 52.401u 0 53.25u 0 53.251u {vdd}
++ 55.85u {vdd} 55.851u 0 56.75u 0 56.751u {vdd}
++ 59.35u {vdd} 59.351u 0 60.30u 0 60.301u {vdd}
++ 62.90u {vdd} 62.901u 0 63.90u 0 63.901u {vdd})
 ren en_src en 1k
 .param bit0 = {trim - 2*floor(trim/2)}
 .param bit1 = {floor(trim/2) - 2*floor(trim/4)}
@@ -65,7 +89,7 @@ xpass_copy pass_drain pass_gate pass_source pass_source sky130_fd_pr__pfet_01v8 
 
 .control
 save vdd vreg pass_source pass_drain en expected @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
-tran 2n 6.5u 0 5n
+tran 2n 66.5u 0 5n
 let last = length(vreg) - 1
 let rail_error_pct = 100 * abs(vreg[last] - expected[last]) / expected[last]
 let vdsat = @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]

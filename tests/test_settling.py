@@ -107,3 +107,80 @@ def test_fall_refuses_garbled_records():
         settling.largest_fall(time[:10], value, 0.0)
     with pytest.raises(ValueError):
         settling.largest_fall(time, value, 20e-6)
+
+
+def test_crossings_of_a_pulse_train_in_order():
+    time = np.linspace(0, 10e-6, 100001)
+    enable = np.where((time > 1e-6) & (time < 4e-6) | (time > 6e-6) & (time < 7e-6), 1.8, 0.0)
+    rises, falls = settling.crossings(time, enable, 0.9)
+    assert rises == pytest.approx([1e-6, 6e-6], abs=1e-9)
+    assert falls == pytest.approx([4e-6, 7e-6], abs=1e-9)
+
+
+def test_windows_run_from_each_rise_to_the_next_fall():
+    time = np.linspace(0, 10e-6, 100001)
+    enable = np.where((time > 1e-6) & (time < 4e-6) | (time > 6e-6), 1.8, 0.0)
+    windows, falls = settling.enable_windows(time, enable, 0.9)
+    assert np.array(windows) == pytest.approx(np.array([[1e-6, 4e-6], [6e-6, 10e-6]]), abs=1e-9)
+    assert falls == pytest.approx([4e-6], abs=1e-9)
+    with pytest.raises(ValueError):
+        settling.enable_windows(time, 1.8 - enable, 0.9)
+    with pytest.raises(ValueError):
+        settling.enable_windows(time, np.zeros_like(time), 0.9)
+
+
+def write_returns(folder, taus, low=0.5e-6, high=3e-6, first=0.5e-6, final=1.2):
+    """A first enable from zero, then en low for `low` and back high after each further tau; the
+    rail holds half its final value while en is low and settles with that tau once it returns."""
+    rises = [first]
+    for _ in taus[1:]:
+        rises.append(rises[-1] + (4e-6 if len(rises) == 1 else high) + low)
+    stop = rises[-1] + high
+    time = np.linspace(0, stop, round(stop / 1e-9) + 1)
+    value = np.zeros(time.size)
+    enable = np.zeros(time.size)
+    for index, (rise, tau) in enumerate(zip(rises, taus)):
+        end = rises[index + 1] - low if index + 1 < len(rises) else stop + 1
+        start_value = 0.0 if index == 0 else final / 2
+        on = (time >= rise) & (time < end)
+        value[on] = final + (start_value - final) * np.exp(-(time[on] - rise) / tau)
+        enable[on] = 1.8
+        if index + 1 < len(rises):
+            value[(time >= end) & (time < rises[index + 1])] = final / 2
+    with open(folder / "vreg.txt", "w") as handle:
+        handle.write(" time vreg en\n")
+        for row in zip(time, value, enable):
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    (folder / "op.txt").write_text("rail_error_pct = 0.4\npass_margin_mv = 450\nvdd = 1.8\n")
+
+
+def printed(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"{name} = "))
+    return float(line.split("=")[1])
+
+
+@pytest.mark.parametrize("taus", [(0.2e-6, 0.1e-6, 0.4e-6), (0.2e-6, 0.4e-6, 0.1e-6)])
+def test_worst_return_is_picked_in_either_order(tmp_path, capsys, taus):
+    write_returns(tmp_path, taus)
+    settling.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    # from half the rail, a first-order return settles in ln(50) time constants
+    assert printed(out, "reenable_settle_us") == pytest.approx(0.4 * np.log(50), rel=0.01)
+    assert printed(out, "first_settle_us") == pytest.approx(0.2 * np.log(100), rel=0.01)
+    assert printed(out, "settle_us") == pytest.approx(0.4 * np.log(50), rel=0.01)
+    assert printed(out, "reenable_low_us") == pytest.approx(0.5, abs=0.002)
+    assert printed(out, "reenable_rail_v") == pytest.approx(0.6, abs=0.005)
+
+
+def test_slow_first_enable_outweighs_fast_returns(tmp_path, capsys):
+    write_returns(tmp_path, (0.45e-6, 0.1e-6, 0.2e-6))
+    settling.main([str(tmp_path)])
+    assert printed(capsys.readouterr().out, "settle_us") == pytest.approx(0.45 * np.log(100), rel=0.01)
+
+
+def test_return_that_has_not_settled_when_en_falls_fails(tmp_path, capsys):
+    write_returns(tmp_path, (0.2e-6, 1e-6, 0.1e-6))
+    settling.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "not settled" in out
+    assert printed(out, "settle_us") == 99
