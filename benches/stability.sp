@@ -48,11 +48,13 @@ epass_drain pass_drain 0 xldo.vreg_pass 0 1
 xpass_copy pass_drain pass_gate pass_source pass_source sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=116 as=116 pd=829 ps=829
 
 .control
-save vdd vreg expected pass_source pass_drain gate gate_drv fb_tap fb_amp i(vprobe_gate) i(vprobe_fb) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
+save vdd vreg expected xldo.xamp.rail_ok pass_source pass_drain gate gate_drv fb_tap fb_amp i(vprobe_gate) i(vprobe_fb) @m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]
 op
 let rail_error_pct = 100 * abs(v(vreg) - v(expected)) / v(expected)
 let pass_margin_mv = 1000 * (v(pass_source) - v(pass_drain) - abs(@m.xpass_copy.msky130_fd_pr__pfet_01v8[vdsat]))
-print rail_error_pct pass_margin_mv
+* start-up aid's switch gate, high while the aid is off
+let aid_gate_pct = 100 * v(xldo.xamp.rail_ok) / v(vdd)
+print rail_error_pct pass_margin_mv aid_gate_pct
 print rail_error_pct pass_margin_mv > op.txt
 set wr_singlescale
 set wr_vecnames

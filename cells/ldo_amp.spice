@@ -60,9 +60,9 @@ xc1_r o1 c1z vss sky130_fd_pr__res_high_po w=0.69 l=5.5
 xc1 c1z vss sky130_fd_pr__cap_mim_m3_1 w=91.3 l=91.3
 
 * start-up aid
-* While the rail is below about 0.6 V and the second stage does not yet conduct, 80 uA
-* charges c1z and 40 uA charges md through Cc, so the folded legs are biased before the
-* rail moves. The aid stops when o1 turns the second stage on, before the pass gate has
+* After every enable, and while the rail is below about 0.6 V, until the second stage
+* conducts, 80 uA charges c1z and 40 uA charges md through Cc, so the folded legs are biased
+* before the rail moves. The aid stops when o1 turns the second stage on, before the pass gate has
 * fallen, and the rail then rises at the slew that Cc sets without falling back.
 xlow_p low_rail vreg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlow_n low_rail vreg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,10 +70,22 @@ xlow_n low_rail vreg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * Released at 50 uA, the rail took 0.1 us longer to settle at ss cold.
 xdsense_p drive_off ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdsense_n drive_off o1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* rail_ok is low only while low_rail and drive_off are both high
-xok_p rail_ok low_rail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* armed is set while en is low and cleared once drive_off falls, so the aid also fires when en
+* returns to a rail that still holds more than the detector's trip point. In regulation only
+* the detector can fire it again.
+xarm_set armed_b en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xarm_clear armed_b drive_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xarm_inv_n armed armed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xarm_inv_p armed armed_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak keeper, L 2, so either switch overrides it
+xarm_keep_n armed_b armed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xarm_keep_p armed_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* rail_ok is low only while drive_off is high and low_rail or armed is high
+xok_p rail_ok_p low_rail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_p3 rail_ok armed rail_ok_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xok_p2 rail_ok drive_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xok_n rail_ok low_rail ok_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xok_n3 rail_ok armed ok_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_n2 ok_mid drive_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick kick ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
 * W 8, because at 4 um the switch, not xkick, set the charge current at ss cold

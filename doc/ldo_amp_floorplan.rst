@@ -1,7 +1,7 @@
 Floorplan of the error amplifier
 ================================
 
-The error amplifier (``ldo_amp``) holds the regulator's two-stage amplifier, its compensation, the start-up aid and the power-down switches. It is drawn by ``layout/ldo_amp.py``, a klayout.db script that writes the kit's layers into ``build/layout/ldo_amp.gds`` and prints the strap resistances of the second stage (``make layout``). The cell is 231.8 x 175.3 um, 40,640 um2 as signoff reports it, and most of that is the two MIM capacitors.
+The error amplifier (``ldo_amp``) holds the regulator's two-stage amplifier, its compensation, the start-up aid and the power-down switches. It is drawn by ``layout/ldo_amp.py``, a klayout.db script that writes the kit's layers into ``build/layout/ldo_amp.gds`` and prints the strap resistances of the second stage (``make layout``). The cell is 242.8 x 175.3 um, 42,563 um2 as signoff reports it, and most of that is the two MIM capacitors.
 
 Placement
 ---------

@@ -34,15 +34,17 @@ PORTS = ["vdd", "vss", "en", "vref", "ibias1", "ibias2", "fb_amp", "gate_drv", "
 # the quiet inputs and first-stage nodes last, behind the nets that nfets hold low, so fb_amp and
 # o1 never run beside a net that carries supply ripple. The capacitors' top plates and vreg are the
 # rightmost trunks, so their met4 straps cross only quiet ones.
-ORDER = ["gate_drv", "vss", "vdd", "ibias1", "ibias2", "en_on", "rail_ok", "vcas", "kick", "kick_md", "en",
-         "en_b", "low_rail", "ok_mid", "drive_off", "tail", "nd", "no", "o1", "vref", "fb_amp", "c1z", "md", "vreg"]
+ORDER = ["gate_drv", "vss", "vdd", "ibias1", "ibias2", "en_on", "rail_ok", "rail_ok_p", "armed_b", "vcas", "kick",
+         "kick_md", "en", "en_b", "low_rail", "ok_mid", "armed", "drive_off", "tail", "nd", "no", "o1", "vref", "fb_amp",
+         "c1z", "md", "vreg"]
 
 # vss shields between the first-stage nodes and the nets that follow vdd: a track in every channel
 # that holds both, a track on the far side of the pfet row's gate channel, which faces the pair's
 # drains, and a trunk between the two groups. The nets that nfets hold low lie between the groups
 # too, but only through small devices.
 FIRST_STAGE = ("tail", "nd", "no", "o1", "vref", "fb_amp", "c1z", "md")
-FOLLOW_VDD = ("vdd", "ibias1", "ibias2", "gate_drv", "en_on", "rail_ok", "vcas", "kick", "kick_md", "en")
+FOLLOW_VDD = ("vdd", "ibias1", "ibias2", "gate_drv", "en_on", "rail_ok", "rail_ok_p", "armed_b", "vcas", "kick",
+              "kick_md", "en")
 SHIELD = "shield"
 
 
@@ -91,7 +93,11 @@ ROWS = [
         mos(0.5, 0.5, "o1", ["drive_off", "vss"]),
         mos(1, 0.15, "vreg", ["low_rail", "vss"]),
         mos(1, 0.15, "low_rail", ["rail_ok", "ok_mid"]),
+        mos(1, 0.15, "armed", ["rail_ok", "ok_mid"]),
         mos(1, 0.15, "drive_off", ["ok_mid", "vss"]),
+        mos(1, 0.15, "en_b", ["armed_b", "vss"]),
+        mos(1, 0.15, "armed_b", ["armed", "vss"]),
+        mos(0.5, 2, "armed", ["armed_b", "vss"]),
         mos(1, 0.15, "en", ["en_b", "vss"]),
         mos(1, 0.15, "en_b", ["en_on", "vss"]),
         mos(1, 0.15, "en_b", ["md", "vss"]),
@@ -125,8 +131,12 @@ ROWS = [
             ["vdd"] + interleave("ABRBA", {"A": "md", "B": "o1", "R": "ibias2"}, "vdd") + ["vdd"]),
         mos(2, 0.15, "en", ["en_b", "vdd"]),
         mos(2, 0.15, "en_b", ["en_on", "vdd"]),
-        mos(2, 0.15, "low_rail", ["rail_ok", "vdd"]),
+        mos(2, 0.15, "low_rail", ["rail_ok_p", "vdd"]),
+        mos(2, 0.15, "armed", ["rail_ok", "rail_ok_p"]),
         mos(2, 0.15, "drive_off", ["rail_ok", "vdd"]),
+        mos(1, 0.15, "drive_off", ["armed_b", "vdd"]),
+        mos(2, 0.15, "armed_b", ["armed", "vdd"]),
+        mos(0.5, 2, "armed", ["armed_b", "vdd"]),
         mos(1, 0.15, "en_on", ["ibias1", "vdd"]),
         mos(1, 0.15, "en_on", ["ibias2", "vdd"]),
         tap("vdd"),

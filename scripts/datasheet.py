@@ -508,6 +508,8 @@ def render(run, configs, values, codes, boxes, spectrum_ready, die=None):
         "fingers merged, and the logic runs as the kit's transistor netlists of its standard cells. The "
         "stability testbench holds the extracted bias and regulator alone, with a current load and 20 pF in "
         "place of the array. Rows of the model and of the logic flow say so.\n")
+    add("The settling row is the worst of the first enable, from a discharged rail, and of twenty returns of en "
+        "after 0.05 to 1.0 us low, in 0.05 us steps, while the rail still holds part of its charge.\n")
     missing = []
     sections = [
         ("Over the corners", shaper, values["shaper"]),
@@ -541,8 +543,8 @@ def render(run, configs, values, codes, boxes, spectrum_ready, die=None):
             "run at tt wrote no agreement.txt.\n")
     add(figure("phase_margin", "Phase margin of the rail regulator over load for trim codes 0, 16 and 31 at "
                                "every corner (extracted regulator and bias).", run))
-    add(figure("enable", "Rail after enable at tt and 12 mA for trim codes 0, 16 and 31 "
-                         "(extracted core).", run))
+    add(figure("enable", "Rail at tt and 12 mA for trim codes 0, 16 and 31 after enable from a discharged rail, "
+                         "and after the return of en that took longest to settle (extracted core).", run))
     add(figure("rejection", "Rejection of supply ripple at the rail over frequency at tt, code 16, for each "
                             "load (extracted regulator and bias).", run))
 

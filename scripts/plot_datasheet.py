@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 import datasheet  # noqa: E402
 from shaper.loopgain import read_columns  # noqa: E402
-from shaper.settling import read_waveform, rising_edge  # noqa: E402
+from shaper.settling import enable_windows, read_waveform  # noqa: E402
 from shaper.stimulus import BIT_TIME, DATA_START  # noqa: E402
 from shaper.waves import read_wrdata  # noqa: E402
 from shaper.wholecircuit import COLUMNS  # noqa: E402
@@ -199,12 +199,17 @@ def plot_phase_margin(build, run, path):
 
 
 def read_settling(path):
+    """Settling figures of the enable bench's post.log, by name."""
+    found = {}
     with open(path) as handle:
         for line in handle:
             key, equals, value = line.partition("=")
-            if equals and key.strip() == "settle_us":
-                return float(value)
-    raise ValueError(f"{path}: no settle_us line")
+            if equals:
+                found[key.strip()] = float(value)
+    for name in ("first_settle_us", "reenable_settle_us", "reenable_low_us"):
+        if name not in found:
+            raise ValueError(f"{path}: no {name} line")
+    return found
 
 
 def plot_enable(build, run, path, threshold=0.9):
@@ -212,18 +217,23 @@ def plot_enable(build, run, path, threshold=0.9):
     for index, code in enumerate(CODES):
         folder = run_folder(build, "enable", f"tt_trim_{code}")
         time, rail, enable = read_waveform(os.path.join(folder, "vreg.txt"))
-        start = rising_edge(time, enable, threshold)
         settled = read_settling(os.path.join(folder, "post.log"))
-        since = 1e6 * (time - start)
-        shown = (since >= -0.2) & (since <= 3)
-        axis.plot(since[shown], rail[shown], color=f"C{index}", label=f"code {code}, settled in {settled:.2f} us")
-        axis.plot([settled], [np.interp(settled, since, rail)], "o", color=f"C{index}", markersize=4)
-    axis.axvline(2, color="C3", linestyle="--", linewidth=0.8, label="limit, 2 us")
+        windows, falls = enable_windows(time, enable, threshold)
+        lows = [rise - max(fall for fall in falls if fall < rise) for rise, _ in windows[1:]]
+        worst = windows[1 + int(np.argmin(np.abs(np.array(lows) - 1e-6 * settled["reenable_low_us"])))][0]
+        cases = [(windows[0][0], "-", f"code {code}, first enable, {settled['first_settle_us']:.2f} us"),
+                 (worst, "--", f"code {code}, after {settled['reenable_low_us']:.2f} us low, "
+                               f"{settled['reenable_settle_us']:.2f} us")]
+        for start, style, label in cases:
+            since = 1e6 * (time - start)
+            shown = (since >= -0.2) & (since <= 3)
+            axis.plot(since[shown], rail[shown], style, color=f"C{index}", label=label)
+    axis.axvline(2, color="C3", linestyle=":", linewidth=0.8, label="limit, 2 us")
     axis.set_xlim(-0.2, 3)
-    axis.set_xlabel("time after enable (us)")
+    axis.set_xlabel("time after en rises (us)")
     axis.set_ylabel("vreg (V)")
-    axis.set_title("Rail after enable at tt, 12 mA")
-    axis.legend(fontsize=7, loc="lower right")
+    axis.set_title("Rail after enable and after the slowest return of en at tt, 12 mA", fontsize=9)
+    axis.legend(fontsize=6, loc="lower right")
     axis.grid(True, alpha=0.3)
     footnote(figure, run, "enable/tt_trim_*", datasheet.CORE)
     save(figure, path)
