@@ -66,7 +66,8 @@ xc1 c1z vss sky130_fd_pr__cap_mim_m3_1 w=91.3 l=91.3
 * fallen, and the rail then rises at the slew that Cc sets without falling back.
 xlow_p low_rail vreg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlow_n low_rail vreg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drive_off falls when a 1/160 copy of xdrive sinks its 0.5 uA, at about 80 uA in xdrive
+* drive_off falls when a 1/160 copy of xdrive outsinks xdsense_p, at 200 to 250 uA in xdrive
+* (2.0 to 2.5 mA of load) without mismatch
 * Released at 50 uA, the rail took 0.1 us longer to settle at ss cold.
 xdsense_p drive_off ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdsense_n drive_off o1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

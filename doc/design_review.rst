@@ -380,3 +380,31 @@ The drawn core was read again as at a design review, with runs of the landed ben
      - misses a limit at an allowed point
      - The bias's configuration runs its rows at -40 C and 1.98 V with tt and with ss, ff, sf and fs at both passive corners, and at the two ends of its current over the ranges (5.80 to 18.64 uA over 30 seeds). The bias bench prints the sense node's peak under 50 mV pp of ripple against the start-up device's threshold, and start-up from zero current is shown again at every corner. The start-up margin is at least 500 mV over 30 seeds at every corner of the bias's configuration (ff_hot least).
      - bias_startup_margin, bias_ng_ripple and bias_startup rows (``signoff/bias.toml``); the startup row at every locked corner.
+
+Review of the start-up aid's re-arm
+-----------------------------------
+
+The latch that re-arms the start-up aid was read by a reviewer who had only the specification, the plan and the change, with small ngspice runs of the amplifier on stand-ins for the rest of the regulator (ideal 10 uA bias sinks, an ideal divider, a resistive load).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss_cold, en returning after 0.15 to 0.65 us low left the aid off, settling in 2.23 us.
+     - misses a limit
+     - A latch armed while en is low fires the aid at every enable.
+     - settling row's twenty returns of en
+   * - The second stage's sense trips far above the 80 uA that its comment gave. In the reviewer's bench the trip lay at 3.85 mA of load plus or minus 0.68 mA (one sigma over 30 seeds) at fs, -40 C, 1.62 V, so drive_off can read high in regulation at 4 to 5 mA.
+     - costs margin
+     - Not changed. In regulation the latch, cleared at every enable, keeps the aid off. The aid always drives the second stage past the trip, so it clears the latch even when forced set in regulation (70 mV of overshoot, then cleared). The comment now gives the trip of the extracted stability bench without mismatch, 2.0 to 2.5 mA of load.
+     - startup_aid_off row at 4, 9 and 14 mA at every corner and crossing (without mismatch).
+   * - A 30 ns low pulse on en at 4 mA now fires the aid, and the rail peaks at 1.39 V at ss cold and 1.36 V at ff hot, against 1.20 V before. Settling is 0.58 and 0.66 us.
+     - none
+     - Not changed. No limit is set on overshoot, and 1.39 V is within the slices' supply range.
+     - reviewer's runs only.
+
+The reviewer also checked, and found sound, the latch's set and clear on en pulses of 1 to 30 ns at sf, ss and ff, the keeper against both switches, supply ramps of 1 and 20 us with en tied high and the latch forced to power up set, regulation at 4 and 14 mA with armed at 0, and the supply rejection at 10 MHz (within 0.001 dB of the amplifier before the change). Not checked there: the real bias block and pass leaf, codes 0 and 31, extracted parasitics, the loops' margins, and mismatch at hot corners. The reviewer also saw drive_off rise up to 0.55 V above vdd when en returns at ff, 125 C, 1.98 V, with and without the change. It is not changed.
